@@ -1,0 +1,39 @@
+# bulrush-adc: build and test.
+#   make            build everything from source (the sequencer and tester for d_cosim,
+#                   and a check that the array netlist equals its generator's output)
+#   make test       unit tests of the bench scripts, the logic smoke decks, then
+#                   `signoff run` on each configuration in signoff/ (the README's test command)
+#   make run        convert a few DC inputs at transistor level at tt: input, code, ideal code
+#   make array      regenerate cir/bulrush_array.sp from scripts/gen_array.py
+SHELL := /bin/bash
+PYTHON ?= python3
+NGSPICE ?= ngspice
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build test unit signoff run array array-check
+all: build
+
+include mk/logic.mk
+
+build: cosim tester array-check
+
+array:
+	$(PYTHON) scripts/gen_array.py > cir/bulrush_array.sp
+
+array-check:
+	@$(PYTHON) scripts/gen_array.py | cmp -s - cir/bulrush_array.sp || \
+	  { echo "cir/bulrush_array.sp differs from scripts/gen_array.py's output: run make array"; exit 1; }
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test: build unit logic-smoke signoff
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+run: build
+	@mkdir -p build/run
+	@sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' benches/demo.sp > build/run/demo.sp
+	@cd build/run && $(NGSPICE) -b demo.sp > demo.log 2>&1 || { tail -20 demo.log; exit 1; }
+	@$(PYTHON) benches/demo_post.py build/run

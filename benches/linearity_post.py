@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Linearity figure: codes against an endpoint fit, zero-input code subtracted.
+
+Reads lin_codes.txt, written by benches/linearity.sp in $SIGNOFF_DIR, and the inputs of
+tests/cases/linearity_inputs.sp. Prints max_err_lsb (the row's figure), the zero-input code
+and the gain error of the fit. Each conversion's end (the EOC rise) must lie where the bench's
+input schedule assumes it, or the input and the code would not belong together.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchio import BenchError, figure, main_guard, read_params, read_table, run_dir  # noqa: E402
+
+TCLK_NS = 1e3 / 12.0
+EOC_TOL_NS = 5.0
+
+
+def endpoint_errors(xs, codes, zero_code):
+    """Error of each code (zero-input code subtracted) from the line through the two end points.
+
+    xs: inputs as a fraction of full scale; codes: their codes. Returns (errors in LSB, slope in
+    codes per full-scale unit)."""
+    if len(xs) != len(codes) or len(xs) < 3:
+        raise BenchError("need at least three inputs with codes")
+    rel = [c - zero_code for c in codes]
+    i_lo = min(range(len(xs)), key=lambda i: xs[i])
+    i_hi = max(range(len(xs)), key=lambda i: xs[i])
+    if xs[i_hi] == xs[i_lo]:
+        raise BenchError("the end points coincide")
+    slope = (rel[i_hi] - rel[i_lo]) / (xs[i_hi] - xs[i_lo])
+    fit = [rel[i_lo] + slope * (x - xs[i_lo]) for x in xs]
+    return [r - f for r, f in zip(rel, fit)], slope
+
+
+def evaluate(rows, params):
+    n = int(params["lin_n"])
+    if len(rows) != n:
+        raise BenchError("%d conversions read, %d expected" % (len(rows), n))
+    for i, (k, te_ns, code) in enumerate(rows):
+        if int(k) != i:
+            raise BenchError("conversion %d listed as %g" % (i, k))
+        expect = (13.5 + 12 * i) * TCLK_NS
+        if abs(te_ns - expect) > EOC_TOL_NS:
+            raise BenchError("conversion %d ended at %.1f ns, expected %.1f ns" % (i, te_ns, expect))
+        if code != int(code) or not 0 <= code <= 1023:
+            raise BenchError("conversion %d: %g is not a code" % (i, code))
+    xs = [params["lin_x%d" % i] for i in range(1, n - 1)]
+    codes = [rows[i][2] for i in range(1, n - 1)]
+    zero = rows[n - 1][2]
+    errs, slope = endpoint_errors(xs, codes, zero)
+    return max(abs(e) for e in errs), zero, 100.0 * (slope / 512.0 - 1.0), errs
+
+
+def main():
+    d = sys.argv[1] if len(sys.argv) > 1 else run_dir()
+    rows = read_table(os.path.join(d, "lin_codes.txt"), 3)
+    params = read_params("tests/cases/linearity_inputs.sp")
+    worst, zero, gain_pct, errs = evaluate(rows, params)
+    for i, e in enumerate(errs, 1):
+        print("input %d: x %+.5f code %d error %+.2f LSB" % (i, params["lin_x%d" % i], rows[i][2], e))
+    figure("zero_code", zero, "%d")
+    figure("gain_err_pct", gain_pct, "%.3f")
+    figure("max_err_lsb", worst, "%.3f")
+
+
+if __name__ == "__main__":
+    main_guard(main)

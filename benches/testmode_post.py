@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Test-mode figures: |V_T - V_N| and |V_T9 - V_N2| in LSB.
+
+Reads tm_results.txt, written by benches/testmode.sp in $SIGNOFF_DIR: for phases 1..4 the
+differential input (uV) while the tester reports, and a last line (phase 5) with the tester's
+fin and fail flags at the end of the run. The tester reports word = lo, the last word below the
+transition, so the transition is taken half a DAC step (LSB/32) above. A run whose tester did
+not finish, or whose search ended on its window's edge (fail), has no figure.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from benchio import BenchError, figure, main_guard, read_table, run_dir  # noqa: E402
+
+
+def evaluate(rows, vref):
+    if [int(r[0]) for r in rows] != [1, 2, 3, 4, 5]:
+        raise BenchError("results must list phases 1..5")
+    fin, fail = rows[4][2], rows[4][3]
+    if fin < 0.5:
+        raise BenchError("the tester did not finish")
+    if fail > 0.5 or any(r[3] > 0.5 for r in rows[:4]):
+        raise BenchError("a search ended on its window's edge")
+    lsb_uv = 2.0 * vref / 1024 * 1e6
+    v = [r[1] + lsb_uv / 32.0 for r in rows[:4]]     # V_N, V_N2, V_T, V_T9 in uV
+    return v, abs(v[2] - v[0]) / lsb_uv, abs(v[3] - v[1]) / lsb_uv
+
+
+def main():
+    d = sys.argv[1] if len(sys.argv) > 1 else run_dir()
+    if "SIGNOFF_VREF" not in os.environ:
+        raise BenchError("SIGNOFF_VREF is not set (the corner's reference)")
+    vref = float(os.environ["SIGNOFF_VREF"])
+    rows = read_table(os.path.join(d, "tm_results.txt"), 4, rows=5)
+    v, carry, cap9 = evaluate(rows, vref)
+    for name, x in zip(("v_n_mv", "v_n2_mv", "v_t_mv", "v_t9_mv"), v):
+        figure(name, x / 1000.0, "%.4f")
+    figure("cap9_err_lsb", cap9, "%.3f")
+    figure("carry_err_lsb", carry, "%.3f")
+
+
+if __name__ == "__main__":
+    main_guard(main)

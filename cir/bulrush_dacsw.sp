@@ -1,0 +1,112 @@
+* bulrush_dacsw: twenty three-level bottom-plate switches of the bulrush-adc array
+*
+* One bulrush_dacsw_bit per capacitor k = 9..0 (cap 0 = termination unit), each driving the P-side
+* plate BPk and the N-side plate BNk.  Control per cap (sequencer levels 0/VDD, gate inputs only):
+*   DP=1 DN=0  state +1 : BP -> VSS, BN -> VREF          (request A)
+*   DP=0 DN=1  state -1 : BP -> VREF, BN -> VSS          (request B)
+*   DP=DN      state  0 : BP, BN -> VCM (00 and 11 both) (request C)
+* Break-before-make: each of the three requests is a NAND gate that also needs the other two switch
+* sets to be off, read back from the last stage of their drivers (gAn, gBn, gCn high = that set is
+* off), so a set turns on only after the set it replaces has let go; the dead time is one NAND and
+* one inverter.
+* Chains: NAND -> INV -> gX (NMOS switch to VSS, active high) -> INV -> gXn (PMOS switch to VREF,
+* active low, and the "off" read-back).  C: complex gate -> INV -> gC (both VCM NMOS) -> INV -> gCn.
+* Power-down (all DP=DN=0) is state 0: every plate on VCM, no static path; only leakage flows.
+*
+* Switch sizes scale with the cap (256,128,...,1,1 units of 10.1 fF) down to the kit minimum.
+* Cap 9 at ss_cold: ground NMOS 3/0.15 about 280 ohm, VREF PMOS (lvt, Vsg = 1.2 V) 12/0.35 about
+* 760 ohm, VCM NMOS (lvt, Vgs = VDD - 0.6 V) 6/0.15 about 430 ohm; with 50 ohm of source and the
+* 1.3 pF the plate sees (2.6 pF in series with the rest of the array) tau is about 1 ns, so a full
+* step settles to 0.25 LSB in well under 35 ns.
+* Logic and driver PMOS use L = 0.25 um: at ff_hot a 0.15 um pfet_01v8 leaks about 50 nA/um at
+* Vgs = 0, a 0.25 um one 5 pA/um.  No lvt device sits in a driver.  The lvt switches do not leak in
+* power-down: the VCM NMOS is on there, and the VREF PMOS has its gate at VDD, 0.4 to 0.8 V above
+* its 1.2 V source.
+
+* ---- one capacitor's two three-level switches with their drivers ----------------------------------
+* wg: ground NMOS width, wr: VREF PMOS width, wc: VCM NMOS width, wdn/wdp: last driver stages
+.subckt bulrush_dacsw_bit BP BN DP DN VREF VCM VDD VSS wg=0.42 wr=0.42 wc=0.42 wdn=0.42 wdp=0.84
+* input inverters (the sequencer's bridges see only these gates and the NAND inputs)
+XMi1n ndp DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: loads the bridge little
+XMi1p ndp DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L 0.25: leakage at ff_hot
+XMi2n ndn DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMi2p ndn DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L 0.25: leakage
+
+* request A (+1): aq = NAND(DP, ndn, gBn, gCn); four-high NMOS stack, so twice the width
+XMa1 aq DP a1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-stack: 2x width
+XMa2 a1 ndn a2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-stack
+XMa3 a2 gBn a3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ B off read-back
+XMa4 a3 gCn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ C off read-back
+XMa5 aq DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ parallel pull-up, minimum
+XMa6 aq ndn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMa7 aq gBn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMa8 aq gCn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* A driver: gA drives BP's ground NMOS, gAn drives BN's VREF PMOS
+XMa9  gA aq VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} $ sized per cap
+XMa10 gA aq VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.25 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} $ 2x for hole mobility
+XMa11 gAn gA VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} $ pulls the VREF PMOS on
+XMa12 gAn gA VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.25 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} $ gate to VDD: off
+
+* request B (-1): bq = NAND(DN, ndp, gAn, gCn)
+XMb1 bq DN b1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-stack: 2x width
+XMb2 b1 ndp b2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-stack
+XMb3 b2 gAn b3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ A off read-back
+XMb4 b3 gCn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ C off read-back
+XMb5 bq DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMb6 bq ndp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMb7 bq gAn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XMb8 bq gCn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* B driver: gB drives BN's ground NMOS, gBn drives BP's VREF PMOS
+XMb9  gB bq VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} $ sized per cap
+XMb10 gB bq VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.25 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} $ 2x for hole mobility
+XMb11 gBn gB VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} $ pulls the VREF PMOS on
+XMb12 gBn gB VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.25 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} $ gate to VDD: off
+
+* request C (0): cq = NOT( gAn . gBn . (DP.DN + ndp.ndn) ), VCM when DP equals DN and A, B are off
+XMc1 cq gAn c1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-high path: 2x width
+XMc2 c1 gBn c2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 4-high path
+XMc3 c2 DP c3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 11 branch
+XMc4 c3 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 11 branch
+XMc5 c2 ndp c4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 00 branch
+XMc6 c4 ndn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 00 branch
+XMc7 cq gAn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ A on: C off
+XMc8 cq gBn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ B on: C off
+XMc9 cq DP c5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ DP != DN: (DP+DN)(ndp+ndn), 2-stack
+XMc10 cq DN c5 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack: 2x width
+XMc11 c5 ndp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack
+XMc12 c5 ndn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack
+* C driver: gC drives both VCM NMOS; gCn is the read-back only
+XMc13 gC cq VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} $ sized per cap
+XMc14 gC cq VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.25 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} $ drives two VCM gates
+XMc15 gCn gC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ read-back: two NAND gates only
+XMc16 gCn gC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ read-back: minimum
+
+* the six switches (ad/as/pd/ps from the width: 0.29 um diffusions)
+XMsPg BP gA VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BP to ground, state +1
+XMsPr BP gBn VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wr} l=0.35 ad={wr*0.29} as={wr*0.29} pd={2*wr+0.58} ps={2*wr+0.58} $ BP to VREF, state -1; lvt: Vsg only 1.2 V; well on VREF: no body effect
+XMsPc BP gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} $ BP to VCM; lvt: Vgs = VDD-0.6 V at the end; on in power-down, so no leak
+XMsNg BN gB VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BN to ground, state -1
+XMsNr BN gAn VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wr} l=0.35 ad={wr*0.29} as={wr*0.29} pd={2*wr+0.58} ps={2*wr+0.58} $ BN to VREF, state +1
+XMsNc BN gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} $ BN to VCM
+.ends bulrush_dacsw_bit
+
+* ---- the cell ------------------------------------------------------------------------------------
+.subckt bulrush_dacsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
++ DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VCM VDD VSS
+* cap 9, 256 units (2.6 pF): the full-scale step, tau about 1 ns at ss_cold
+X9 BP9 BN9 DP9 DN9 VREF VCM VDD VSS bulrush_dacsw_bit wg=3 wr=12 wc=6 wdn=1 wdp=2
+* cap 8, 128 units: half of cap 9
+X8 BP8 BN8 DP8 DN8 VREF VCM VDD VSS bulrush_dacsw_bit wg=1.5 wr=6 wc=3 wdn=0.6 wdp=1.2
+* cap 7, 64 units: a quarter
+X7 BP7 BN7 DP7 DN7 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.75 wr=3 wc=1.5
+* cap 6, 32 units: ground NMOS at the kit minimum from here on
+X6 BP6 BN6 DP6 DN6 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.42 wr=1.5 wc=0.75
+* cap 5, 16 units: VCM NMOS at the minimum from here on
+X5 BP5 BN5 DP5 DN5 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.42 wr=0.75 wc=0.42
+* caps 4..1 and the termination unit: all switches at the kit minimum (tau under 1 ns at 80 fF)
+X4 BP4 BN4 DP4 DN4 VREF VCM VDD VSS bulrush_dacsw_bit
+X3 BP3 BN3 DP3 DN3 VREF VCM VDD VSS bulrush_dacsw_bit
+X2 BP2 BN2 DP2 DN2 VREF VCM VDD VSS bulrush_dacsw_bit
+X1 BP1 BN1 DP1 DN1 VREF VCM VDD VSS bulrush_dacsw_bit
+X0 BP0 BN0 DP0 DN0 VREF VCM VDD VSS bulrush_dacsw_bit
+.ends bulrush_dacsw

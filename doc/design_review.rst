@@ -1,0 +1,97 @@
+Design review findings and where each is covered
+================================================
+
+The plan's design review (*bulrush-adc: design review of the architecture*, findings R1 to R8)
+and the second review of the plan (cases C1 to C3) are kept here, one row each: the failing case,
+its severity, the fix, and the test or run that covers it. "Pending" names a part that is not
+built yet; it stands on the list ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In a 4-clock test frame SMP falls and all twenty plates move on the same edge; unequal
+       P/N transients while the switch closes give 0.4 to 3 LSB that normal mode never has.
+     - serious
+     - 5-clock frame: the state is applied at rising edge 4, one clock after sampling; SDO shows
+       the decision from rising edge 5.
+     - ``rtl/bulrush_seq.sv`` frames; the testmode bench at every corner (carry_err_lsb,
+       cap9_err_lsb); the logic smoke deck (frame timing). The logic's self-checking bench
+       (SMP and DP/DN never change on one edge) is pending.
+   * - R2
+     - RDY = X + Y strobes the SR latch before its output settles; the register takes the old
+       decision (after power-down the first conversion of +0.8 FS gives 511).
+     - serious
+     - RDY is a completion signal inside the comparator cell (see C3 for its final form).
+     - comparator bench (rdy_wrong, rdy_lag_ns, both decisions after each previous decision, at
+       every corner); wake and linearity benches.
+   * - R3
+     - A signed sum of power-down currents reduces to the current into VSSA and hides VREF
+       leaking into VCM.
+     - serious
+     - Each source's delivered current averaged on its own, a sinking source counted zero, the
+       parts summed and printed.
+     - powerdown bench at every corner (i_vdda_ua, i_vref_ua, i_vcm_ua, idd_ua);
+       its script's test ``Powerdown.test_sinking_source_counts_zero``.
+   * - R4
+     - The plan's MiM mismatch coefficient was six times smaller than the kit's.
+     - serious
+     - The model takes 2.8 %·um/sqrt(W·L). The kit's model set that sign-off loads draws
+       0.47 %·um (design note *The kit's two MiM mismatch coefficients*), so the transistor
+       samples are the tighter case.
+     - pending: the model's inl_yield row; now the mismatch samples of dc_linearity_tt and
+       testmode_carry_mismatch.
+   * - R5
+     - The test-mode figure's reference (511 -> 512) carries no capacitor, so it cannot show the
+       test mode working with a capacitor moving.
+     - serious
+     - The testmode bench also finds the cap-9-alone state against the normal 767 -> 768
+       transition.
+     - testmode bench (cap9_err_lsb beside carry_err_lsb). The planted array fault is pending.
+   * - R6
+     - "No terminal pair above 1.98 V" cannot hold for a boosted gate.
+     - minor
+     - Vgs, Vgd and Vds of every device within 1.98 V.
+     - bootstrap bench at every corner (vgs_max_v, vgd_max_v, vds_max_v).
+   * - R7
+     - The reset window was over-allocated (35 ns left 1.7 ns for bridges and drivers).
+     - minor
+     - The early reset has 32 ns.
+     - power bench: reset_lead_ns (reset plate at VCM before the next plate leaves it) and the
+       reference energy per conversion; the model's comparison is pending.
+   * - R8
+     - The CI budget assumed one wave of runs.
+     - minor
+     - One conversion at most about 20 s; measured in the first step.
+     - design note *CPU time of one conversion*; the CI log's wall time.
+   * - C1
+     - cmp leads rdy by a fraction of a nanosecond; in routed logic the rdy-clocked register can
+       keep the old decision while every row passes (RTL has no gate delays; an SDC with only CLK
+       leaves it untimed).
+     - serious
+     - RDY lags the settled OUTP/OUTN by at least 1 ns (a delay chain in the comparator cell);
+       the sequencer registers cmp on rdy with a one-hot enable that is stable a half clock
+       before.
+     - comparator bench: rdy_lag_ns at every corner (goal: at least 1 ns). Pending: the flow's
+       SDC with rdy as a clock and cmp constrained against it, failing on unconstrained
+       registers.
+   * - C2
+     - A sequencer that clears the previous cap on the rising edge, with the next cap, passes
+       every row, energy agreement included (error 12.5 to 14.3 % against 15 %).
+     - serious
+     - The power bench checks that each reset plate reaches VCM before the next plate leaves it.
+     - power bench: reset_lead_ns (goal: above zero), the script's tests
+       ``Power.test_late_reset_is_caught``; pending: the logic bench's check of the same order.
+   * - C3
+     - With RDY = X·OUTP + Y·OUTN, X and Y rise together at the start of a decision; X passing
+       the threshold while the latch still holds OUTP = 1 raises RDY on the old decision.
+     - serious
+     - RDY = X·/Y·OUTP + Y·/X·OUTN with skewed thresholds: the losing node must be low too.
+     - comparator bench: inputs of +-0.1 and +-0.59 mV after each previous decision, at every
+       corner (rdy_wrong = 0).
