@@ -46,8 +46,9 @@ while n < 13
   echo "$&n $&te_ns $&c" >> lin_codes.txt
   let n = n + 1
 end
-* residue after the first judged conversion (just before its r13)
-let t = 25.4*tc
+* residue after the first judged conversion, before its last decision fires (f12 = 25*tclk):
+* the comparator is in reset, so no kickback rides on it
+let t = 24.95*tc
 meas tran vtp find v(xadc.topp) at=$&t
 meas tran vtn find v(xadc.topn) at=$&t
 let resid_mv = (vtp - vtn)*1000

@@ -30,7 +30,7 @@ abtflag [t_sel t_rep t_fin t_fail t_w11 t_w10 t_w9 t_w8 t_w7 t_w6 t_w5 t_w4 t_w3
 .model tester_bin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model tester_bout dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-9 t_fall=1e-9)
 .model tester_bflag dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-9 t_fall=1e-9)
-.model tester_model d_cosim simulation="$ROOT/build/cosim/bulrush_tester.so"
+.model tester_model d_cosim simulation="$ROOT/build/cosim/bulrush_tester.so" irreversible=2
 
 * the ideal input DAC (bench side), word in two's complement, bits at 0/1 V
 Bword vword 0 V = (v(w10)>0.5 ? 1024 : 0) + (v(w9)>0.5 ? 512 : 0) + (v(w8)>0.5 ? 256 : 0)
@@ -41,8 +41,8 @@ Bvd vd 0 V = (v(sel)>0.5 ? 0.5*{vref} : 0) + v(vword)*2*{vref}/1024/16
 Binp vinp_s 0 V = {vcm} + 0.5*v(vd)
 Binn vinn_s 0 V = {vcm} - 0.5*v(vd)
 
-* the tester's fixed length (TESTER_CLOCKS in benches/tester/bulrush_tester.sv) plus 2 clocks
-.tran 1n {TESTER_CLOCKS_PLUS2*tclk}
+* the tester finishes at falling edge 391 (benches/tester/bulrush_tester.sv); 2 clocks more
+.tran 1n {393*tclk}
 .control
 set num_threads=1
 save v(vd) v(rep) v(fin) v(fail) v(xadc.topp) v(xadc.topn)

@@ -1,7 +1,8 @@
 // tester_tb: Icarus smoke bench of bulrush_tester driving bulrush_seq, ideal stand-in analog
 // with comparator offset vos and cap 9 heavy by e9 units (as tests/logic_smoke/tester_run.sp).
 // Run twice: nominal (vos = 0.3 LSB, e9 = 0.5: words 4, 12, 12, 12, fail low) and with
-// vos = 20 LSB (beyond the +-16 LSB window: fail high). Prints smoke_failures = N.
+// vos = 20 LSB (beyond the +-16 LSB window: fail high). Also checks that smp never falls
+// on an edge where dp/dn move (design review R1). Prints smoke_failures = N.
 `timescale 1ns / 1ps
 module tester_tb;
   localparam real TCLK = 1000.0 / 12.0;
@@ -44,6 +45,23 @@ module tester_tb;
   always @(negedge cmp_clk) #5 rdy = 1'b0;
 
   always @(negedge clk) nfall++;
+
+  // R1: smp falling and dp/dn moving never at the same time (test frames included).
+  realtime t_smpfall = -1.0, t_dpdn = -2.0;
+  always @(negedge smp) begin
+    t_smpfall = $realtime;
+    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
+      fails++;
+      $display("FAIL R1: smp fell with dp/dn at %t", $realtime);
+    end
+  end
+  always @(dp or dn) begin
+    t_dpdn = $realtime;
+    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
+      fails++;
+      $display("FAIL R1: dp/dn moved with smp falling at %t", $realtime);
+    end
+  end
   always @(posedge rep) begin
     #(TCLK / 2);
     if (word != expw[nrep] || sel != exps[nrep]) begin
