@@ -26,7 +26,7 @@ Vx vx 0 pwl(0 {pw_x0}
 Binp vinp_s 0 V = {vcm} + 0.5*{vref}*v(vx)
 Binn vinn_s 0 V = {vcm} - 0.5*{vref}*v(vx)
 
-.tran 1n {110*tclk}
+.tran 1n {111*tclk}
 .control
 set num_threads=1
 save v(vcode) v(EOC) v(VDDA) v(vref_s) v(vcm_s) i(Vdda) i(Vvref) i(Vvcm)

@@ -58,7 +58,8 @@ while k < 5
   echo "$&k $&vd_uv 0 $&fl" >> tm_results.txt
   let k = k + 1
 end
-let t = time[length(time)-1]
+let tc = 1/12e6
+let t = 392.5*tc
 meas tran fi find v(fin) at=$&t
 meas tran fl find v(fail) at=$&t
 echo "5 0 $&fi $&fl" >> tm_results.txt
