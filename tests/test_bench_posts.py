@@ -182,6 +182,15 @@ class Power(unittest.TestCase):
         # reset 5 ns after the falling edge, next cap at the rising edge: lead = T/2 - 5 ns
         self.assertAlmostEqual(min(leads), 0.5 * TC - 5.0, delta=1.01)
 
+    def test_neighbour_kick_is_no_move(self):
+        codes = [512, 37, 990, 201]
+        rows = self.plates(codes, 5.0)
+        for r in rows:                      # a 50 mV kick on every plate at VCM, all the time
+            r[1:10] = [v + 0.05 if abs(v - 0.6) < 1e-9 else v for v in r[1:10]]
+            r[10] = 0.6
+        leads = power_post.reset_leads(codes, self.plates(codes, 5.0))
+        self.assertAlmostEqual(min(leads), 0.5 * TC - 5.0, delta=1.01)
+
     def test_late_reset_is_caught(self):
         codes = [512, 37, 990, 201]
         leads = power_post.reset_leads(codes, self.plates(codes, 0.5 * TC + 3.0))
