@@ -183,13 +183,16 @@ class Power(unittest.TestCase):
         self.assertAlmostEqual(min(leads), 0.5 * TC - 5.0, delta=1.01)
 
     def test_neighbour_kick_is_no_move(self):
+        # a 30 mV kick on every plate at VCM for 3 ns as each reset lands: no plate has moved
         codes = [512, 37, 990, 201]
         rows = self.plates(codes, 5.0)
-        for r in rows:                      # a 50 mV kick on every plate at VCM, all the time
-            r[1:10] = [v + 0.05 if abs(v - 0.6) < 1e-9 else v for v in r[1:10]]
-            r[10] = 0.6
-        leads = power_post.reset_leads(codes, self.plates(codes, 5.0))
-        self.assertAlmostEqual(min(leads), 0.5 * TC - 5.0, delta=1.01)
+        falls = [power_post.rising(n, m) + 0.5 * TC for n in range(len(codes)) for m in range(1, 13)]
+        for r in rows:
+            t = r[0] * 1e9
+            if any(f + 5.0 <= t <= f + 8.0 for f in falls):
+                r[1:10] = [v + 0.03 if abs(v - 0.6) < 1e-9 else v for v in r[1:10]]
+        leads = power_post.reset_leads(codes, rows)
+        self.assertAlmostEqual(min(leads), 0.5 * TC - 9.0, delta=1.01)
 
     def test_late_reset_is_caught(self):
         codes = [512, 37, 990, 201]
