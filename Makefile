@@ -34,6 +34,7 @@ signoff:
 
 run: build
 	@mkdir -p build/run
-	@sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' benches/demo.sp > build/run/demo.sp
+	@for f in benches/demo.sp cir/bulrush_adc.sp; do \
+	  sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$PDK_ROOT|$(PDK_ROOT)|g' $$f > build/run/$$(basename $$f); done
 	@cd build/run && $(NGSPICE) -b demo.sp > demo.log 2>&1 || { tail -20 demo.log; exit 1; }
 	@$(PYTHON) benches/demo_post.py build/run

@@ -1,6 +1,6 @@
 bulrush-adc demo: four DC inputs at transistor level, typical corner (make run)
-* Plain ngspice (not a sign-off bench): make run substitutes $ROOT and $PDK_ROOT and runs it in
-* build/run. A start-up conversion, then x = -0.5, 0, +0.25, +0.75 of full scale.
+* Plain ngspice (not a sign-off bench): make run substitutes $ROOT and $PDK_ROOT in this deck and
+* in a copy of cir/bulrush_adc.sp, and runs it in build/run. A start-up conversion, then x = -0.5, 0, +0.25, +0.75 of full scale.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .param vdd = 1.8 vref = 1.2 vcm = 0.6
@@ -8,7 +8,7 @@ bulrush-adc demo: four DC inputs at transistor level, typical corner (make run)
 .include $ROOT/cir/bulrush_array.sp
 .include $ROOT/cir/bulrush_dacsw.sp
 .include $ROOT/cir/bulrush_comparator.sp
-.include $ROOT/cir/bulrush_adc.sp
+.include $ROOT/build/run/bulrush_adc.sp
 .include $ROOT/benches/conditions.sp
 
 .param x0 = 0 x1 = -0.5 x2 = 0 x3 = 0.25 x4 = 0.75
