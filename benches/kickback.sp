@@ -14,13 +14,14 @@ bulrush-adc kickback: the comparator on the array's floating top plates, through
 .include cir/bulrush_comparator.sp
 Vdd vdd 0 {vdd}
 Vvref vref_s 0 {vref}
-Rvref vref_s vref 50
 Vvcm vcm_s 0 {vcm}
-Rvcm vcm_s vcm 50
 Vhi hi 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 20n 1n 1n 40.67n 83.33n)
 
-.subckt kick_case TOPP TOPN OUTP OUTN CLK DA DB VREF VCM VDD
+.subckt kick_case TOPP TOPN OUTP OUTN CLK DA DB VREFS VCMS VDD
+* each case has its own 50 ohm VREF and VCM source impedance, as one converter has
+Rref VREFS VREF 50
+Rcm VCMS VCM 50
 xarr TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + 0 bulrush_array
 xsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -33,10 +34,10 @@ Crdy RDY 0 5f
 
 * state +1: DA = DP = 1; state -1: DB = DN = 1. Top plates set at VCM plus and minus half the
 * residue r = V(TOPP) - V(TOPN) (.ic); the latch starts on the opposite decision.
-x1 p1 n1 o1 q1 clk hi 0 vref vcm vdd kick_case
-x2 p2 n2 o2 q2 clk hi 0 vref vcm vdd kick_case
-x3 p3 n3 o3 q3 clk 0 hi vref vcm vdd kick_case
-x4 p4 n4 o4 q4 clk 0 hi vref vcm vdd kick_case
+x1 p1 n1 o1 q1 clk hi 0 vref_s vcm_s vdd kick_case
+x2 p2 n2 o2 q2 clk hi 0 vref_s vcm_s vdd kick_case
+x3 p3 n3 o3 q3 clk 0 hi vref_s vcm_s vdd kick_case
+x4 p4 n4 o4 q4 clk 0 hi vref_s vcm_s vdd kick_case
 .ic v(p1)={vcm+0.00015} v(n1)={vcm-0.00015} v(o1)=0 v(q1)={vdd}
 + v(p2)={vcm-0.00015} v(n2)={vcm+0.00015} v(o2)={vdd} v(q2)=0
 + v(p3)={vcm+0.00015} v(n3)={vcm-0.00015} v(o3)=0 v(q3)={vdd}

@@ -13,11 +13,22 @@
 * active low, and the "off" read-back).  C: complex gate -> INV -> gC (both VCM NMOS) -> INV -> gCn.
 * Power-down (all DP=DN=0) is state 0: every plate on VCM, no static path; only leakage flows.
 *
-* Switch sizes scale with the cap (256,128,...,1,1 units of 10.1 fF) down to the kit minimum.
-* Cap 9 at ss_cold: ground NMOS 3/0.15 about 280 ohm, VREF PMOS (lvt, Vsg = 1.2 V) 12/0.35 about
-* 760 ohm, VCM NMOS (lvt, Vgs = VDD - 0.6 V) 6/0.15 about 430 ohm; with 50 ohm of source and the
-* 1.3 pF the plate sees (2.6 pF in series with the rest of the array) tau is about 1 ns, so a full
-* step settles to 0.25 LSB in well under 35 ns.
+* Switch sizes.  The comparator's common-mode kick flows from the top plates through the array into
+* the bottom-plate switches; in state +1 the P plates return through the ground NMOS and the N
+* plates through the VREF PMOS and the VREF source, in state -1 the reverse.  Unequal returns turn
+* the common-mode kick into a differential error read by the comparator, so each cap's ground path
+* is made the twin of its VREF path:
+*   - on-resistance: ground NMOS (L 0.15) and VREF PMOS (lvt, L 0.35, Vsg = VREF) sized for equal
+*     small-signal Ron at tt; their ratio stays within about +-7% over the corners (NMOS Vgs = VDD
+*     and the lvt PMOS's Vt move together);
+*   - source share: the twenty ground NMOS return through one shared 50 ohm poly resistor, the twin
+*     of the 50 ohm that all VREF PMOS share in the VREF source, so the match holds for any number
+*     of caps switched (the shared term is 50 ohm times the switched capacitance, up to 0.26 ns).
+* Cap 9 at ss_cold: VREF PMOS 12/0.35 about 580 ohm, ground NMOS 1.5/0.15 about the same, VCM NMOS
+* (lvt, Vgs = VDD - 0.6 V) 6/0.15 about 300 ohm; with 50 ohm of source and the 1.3 pF the plate
+* sees (2.6 pF in series with the rest of the array) tau is about 1 ns, so a full step settles to
+* 0.25 LSB well inside 35 ns.  Caps 7..0 share one pair, the minimum NMOS 0.42/0.15 (2.3 kohm) and
+* a 3.1 um PMOS to match it.
 * Logic and driver PMOS use L = 0.25 um: at ff_hot a 0.15 um pfet_01v8 leaks about 50 nA/um at
 * Vgs = 0, a 0.25 um one 5 pA/um.  No lvt device sits in a driver.  The lvt switches do not leak in
 * power-down: the VCM NMOS is on there, and the VREF PMOS has its gate at VDD, 0.4 to 0.8 V above
@@ -25,7 +36,7 @@
 
 * ---- one capacitor's two three-level switches with their drivers ----------------------------------
 * wg: ground NMOS width, wr: VREF PMOS width, wc: VCM NMOS width, wdn/wdp: last driver stages
-.subckt bulrush_dacsw_bit BP BN DP DN VREF VCM VDD VSS wg=0.42 wr=0.42 wc=0.42 wdn=0.42 wdp=0.84
+.subckt bulrush_dacsw_bit BP BN DP DN VREF VCM VSG VDD VSS wg=0.42 wr=3.1 wc=0.42 wdn=0.42 wdp=0.84
 * input inverters (the sequencer's bridges see only these gates and the NAND inputs)
 XMi1n ndp DP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: loads the bridge little
 XMi1p ndp DP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ L 0.25: leakage at ff_hot
@@ -82,10 +93,10 @@ XMc15 gCn gC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMc16 gCn gC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ read-back: minimum
 
 * the six switches (ad/as/pd/ps from the width: 0.29 um diffusions)
-XMsPg BP gA VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BP to ground, state +1
+XMsPg BP gA VSG VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BP to ground, state +1
 XMsPr BP gBn VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wr} l=0.35 ad={wr*0.29} as={wr*0.29} pd={2*wr+0.58} ps={2*wr+0.58} $ BP to VREF, state -1; lvt: Vsg only 1.2 V; well on VREF: no body effect
 XMsPc BP gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} $ BP to VCM; lvt: Vgs = VDD-0.6 V at the end; on in power-down, so no leak
-XMsNg BN gB VSS VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BN to ground, state -1
+XMsNg BN gB VSG VSS sky130_fd_pr__nfet_01v8 w={wg} l=0.15 ad={wg*0.29} as={wg*0.29} pd={2*wg+0.58} ps={2*wg+0.58} $ BN to ground, state -1
 XMsNr BN gAn VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wr} l=0.35 ad={wr*0.29} as={wr*0.29} pd={2*wr+0.58} ps={2*wr+0.58} $ BN to VREF, state +1
 XMsNc BN gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} $ BN to VCM
 .ends bulrush_dacsw_bit
@@ -93,20 +104,26 @@ XMsNc BN gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={w
 * ---- the cell ------------------------------------------------------------------------------------
 .subckt bulrush_dacsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VCM VDD VSS
-* cap 9, 256 units (2.6 pF): the full-scale step, tau about 1 ns at ss_cold
-X9 BP9 BN9 DP9 DN9 VREF VCM VDD VSS bulrush_dacsw_bit wg=3 wr=12 wc=6 wdn=1 wdp=2
-* cap 8, 128 units: half of cap 9
-X8 BP8 BN8 DP8 DN8 VREF VCM VDD VSS bulrush_dacsw_bit wg=1.5 wr=6 wc=3 wdn=0.6 wdp=1.2
-* cap 7, 64 units: a quarter
-X7 BP7 BN7 DP7 DN7 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.75 wr=3 wc=1.5
-* cap 6, 32 units: ground NMOS at the kit minimum from here on
-X6 BP6 BN6 DP6 DN6 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.42 wr=1.5 wc=0.75
-* cap 5, 16 units: VCM NMOS at the minimum from here on
-X5 BP5 BN5 DP5 DN5 VREF VCM VDD VSS bulrush_dacsw_bit wg=0.42 wr=0.75 wc=0.42
-* caps 4..1 and the termination unit: all switches at the kit minimum (tau under 1 ns at 80 fF)
-X4 BP4 BN4 DP4 DN4 VREF VCM VDD VSS bulrush_dacsw_bit
-X3 BP3 BN3 DP3 DN3 VREF VCM VDD VSS bulrush_dacsw_bit
-X2 BP2 BN2 DP2 DN2 VREF VCM VDD VSS bulrush_dacsw_bit
-X1 BP1 BN1 DP1 DN1 VREF VCM VDD VSS bulrush_dacsw_bit
-X0 BP0 BN0 DP0 DN0 VREF VCM VDD VSS bulrush_dacsw_bit
+* shared ground return of the twenty ground NMOS: the twin of the VREF source's 50 ohm that all VREF
+* PMOS share; generic poly 48.2 ohm/sq, 5 um wide (edge loss negligible), 1.04 sq = 50.6 ohm at tt
+* (55 ohm ss_cold, 46 ohm ff_hot); carries only transient current, no DC
+XRg VSG VSS sky130_fd_pr__res_generic_po w=5 l=5.2
+* cap 9, 256 units (2.6 pF): VREF PMOS sets the full-scale step (tau about 1 ns at ss_cold);
+* ground NMOS 1.5/0.15 for the same on-resistance (550 ohm at tt; a hair wide of the DC match to
+* offset the PMOS's larger gate-channel capacitance at the kick's edge)
+X9 BP9 BN9 DP9 DN9 VREF VCM VSG VDD VSS bulrush_dacsw_bit wg=1.5 wr=12 wc=6 wdn=1 wdp=2
+* cap 8, 128 units: half of cap 9 (NMOS 0.8: below 1 um the NMOS loses width, so not 0.75)
+X8 BP8 BN8 DP8 DN8 VREF VCM VSG VDD VSS bulrush_dacsw_bit wg=0.8 wr=6 wc=3 wdn=0.6 wdp=1.2
+* caps 7..0: ground NMOS at the kit minimum 0.42/0.15 (2.3 kohm at tt), so the VREF PMOS stays
+* at 3.1 um to match it (the defaults); cap 7 had 3 um as its binary share, so only 6..0 grow
+X7 BP7 BN7 DP7 DN7 VREF VCM VSG VDD VSS bulrush_dacsw_bit wc=1.5
+* cap 6, 32 units
+X6 BP6 BN6 DP6 DN6 VREF VCM VSG VDD VSS bulrush_dacsw_bit wc=0.75
+* caps 5..1 and the termination unit: VCM NMOS at the minimum
+X5 BP5 BN5 DP5 DN5 VREF VCM VSG VDD VSS bulrush_dacsw_bit
+X4 BP4 BN4 DP4 DN4 VREF VCM VSG VDD VSS bulrush_dacsw_bit
+X3 BP3 BN3 DP3 DN3 VREF VCM VSG VDD VSS bulrush_dacsw_bit
+X2 BP2 BN2 DP2 DN2 VREF VCM VSG VDD VSS bulrush_dacsw_bit
+X1 BP1 BN1 DP1 DN1 VREF VCM VSG VDD VSS bulrush_dacsw_bit
+X0 BP0 BN0 DP0 DN0 VREF VCM VSG VDD VSS bulrush_dacsw_bit
 .ends bulrush_dacsw

@@ -16,4 +16,25 @@ common-mode kick becomes a differential error of a few mV while the comparator i
 the sign of the DAC state. The bench `benches/kickback.sp` isolates it: with +-0.3 mV residues
 the comparator answered 0 in state +1 and 1 in state -1 whatever the residue (kick_wrong = 2 of 4).
 
-**Fix:** see the entries below, added as each was run.
+**Fix, step 1 (comparator, not taken):** moving the clock switch from the tail to the drains,
+cross-coupled neutralisation devices, drain reservoirs, and a dummy pair clocked in antiphase
+(gates on the inputs, source and drain on a copy of the clock) were each run on the kickback
+bench; none held at all three corners (design note *Comparator: common-mode kickback decides by
+the DAC state*, and the dummy pair overcompensated from 4 um of width up).
+
+**Fix, step 2 (switches, taken):** each cap's ground path made the twin of its VREF path: the
+ground NMOS sized for the VREF PMOS's on-resistance, and the twenty ground NMOS returned through
+one shared 50 ohm poly resistor, the twin of the VREF source's 50 ohm (design note *dacsw:
+unequal P and N return paths turn the comparator's kick differential*). An ideal 12 mV
+common-mode kick now parts the top plates by 0.8 / 1.4 / 1.5 mV peak (tt / ss_cold / ff_hot),
+against 22 to 24 mV before, and 0.3 mV or less averaged over 2 ns.
+
+**Bench fault found on the way:** the first kickback bench fed its four cases from one 50 ohm
+VREF source, so each array's VREF path saw four times the source impedance of one converter.
+Each case now has its own 50 ohm VREF and VCM impedance. With the balanced switches and the
+first-cut comparator: kick_wrong = 0 of 4 at tt, ss_cold and ff_hot; kick_dm_mv 0.33 / 0.23 /
+1.38 (`signoff sim signoff/bulrush.toml kickback --corner C`).
+
+**Effect on linearity** (`signoff sim signoff/bulrush.toml linearity --corner tt`): max_err_lsb
+0.797 at tt (was 0.999); the five mismatch samples 0.61, 1.00, 0.50, 1.50, 0.50 (were 1.20,
+0.70, 1.40, 0.80, 0.60).
