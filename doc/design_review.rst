@@ -95,3 +95,12 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - RDY = X·/Y·OUTP + Y·/X·OUTN with skewed thresholds: the losing node must be low too.
      - comparator bench: inputs of +-0.1 and +-0.59 mV after each previous decision, at every
        corner (rdy_wrong = 0).
+   * - K1
+     - Found in the first whole-converter run, not by the reviews: the comparator's common-mode
+       kick at the start of each decision returns through unequal P and N bottom-plate paths
+       (NMOS to ground against PMOS and 50 ohm to VREF) and becomes a differential error of a
+       few mV that follows the DAC state; decisions on 1 to 5 mV residues came out wrong.
+     - serious
+     - The switch cell's ground path is the twin of its VREF path (on-resistance per cap, and a
+       shared 50 ohm return resistor for the 50 ohm of the VREF source).
+     - kickback bench at every corner (goal: kick_wrong = 0); linearity bench.

@@ -38,3 +38,27 @@ first-cut comparator: kick_wrong = 0 of 4 at tt, ss_cold and ff_hot; kick_dm_mv 
 **Effect on linearity** (`signoff sim signoff/bulrush.toml linearity --corner tt`): max_err_lsb
 0.797 at tt (was 0.999); the five mismatch samples 0.61, 1.00, 0.50, 1.50, 0.50 (were 1.20,
 0.70, 1.40, 0.80, 0.60).
+
+**Fix, step 3 (comparator pair, taken):** the pair's channel charge is the kick, so the input
+pair went from W*L = 10 to 5 um2 (lvt 10/0.5). Linearity at tt with five mismatch samples
+(`signoff sim CONFIG linearity --corner tt`, the cell overridden in a scratch configuration):
+
+| pair (W/L, um) | tt | samples |
+|---|---|---|
+| 20/0.5 | 0.797 | 0.61, 1.00, 0.50, 1.50, 0.50 |
+| 16/0.5 | not run | |
+| 14/0.5 | 1.402 | four of five above 1 (worst 1.502) |
+| 12/0.5 | 0.602 | one above 1 (1.406) |
+| 10/0.5 (taken) | 0.406 | 0.597 to 0.805 |
+| 8/0.35 | 0.602 | 0.597 to 0.896 |
+
+The figure moves in steps of about half an LSB: the converter's gain error (1.5 to 1.7 %, from
+about 85 fF on each top plate) moves the inputs off its own code centres, so each judged code
+carries up to half an LSB of quantization that the endpoint fit does not remove. The sizes are
+therefore compared on all six runs, not on one. The 10/0.5 pair costs offset (5.4 mV sigma over
+ten samples at tt, `signoff sim signoff/bulrush.toml comparator_offset --corner tt --samples 10`;
+the plan's budget is 3 mV and stays missed), which the converter's figures do not carry. In the
+comparator's own bench at tt it decides the +-0.1 mV cases on a systematic offset of about
+0.1 mV (rdy_wrong = 2 there, with no RDY rising before the latch holds its final decision);
+at ss_cold and ff_hot rdy_wrong = 0, and the kickback bench gives kick_wrong = 0 at all three
+corners.
