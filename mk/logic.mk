@@ -57,12 +57,12 @@ LOGIC_SMOKE_RUNS := seq_tb tester_tb tester_tb_fail seq_convert tester_run
 
 logic-smoke: cosim tester
 	@mkdir -p $(LOGIC_SMOKE_DIR)
-	$(IVERILOG) -g2012 -o $(LOGIC_SMOKE_DIR)/seq_tb.vvp tests/logic_smoke/seq_tb.sv rtl/bulrush_seq.sv
+	$(IVERILOG) -g2012 -I tests/logic_smoke -o $(LOGIC_SMOKE_DIR)/seq_tb.vvp tests/logic_smoke/seq_tb.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/seq_tb.vvp > $(LOGIC_SMOKE_DIR)/seq_tb.log 2>&1
-	$(IVERILOG) -g2012 -o $(LOGIC_SMOKE_DIR)/tester_tb.vvp tests/logic_smoke/tester_tb.sv \
+	$(IVERILOG) -g2012 -I tests/logic_smoke -o $(LOGIC_SMOKE_DIR)/tester_tb.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb.vvp > $(LOGIC_SMOKE_DIR)/tester_tb.log 2>&1
-	$(IVERILOG) -g2012 -P tester_tb.VOS_LSB=20.0 -P tester_tb.EXP_FAIL=1 -P tester_tb.W1=255 \
+	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.VOS_LSB=20.0 -P tester_tb.EXP_FAIL=1 -P tester_tb.W1=255 \
 	  -P tester_tb.W2=255 -P tester_tb.W3=255 -P tester_tb.W4=255 \
 	  -o $(LOGIC_SMOKE_DIR)/tester_tb_fail.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv

@@ -41,20 +41,7 @@ module seq_tb;
 
   // R1: smp falling and dp/dn moving never at the same time.
   realtime t_smpfall = -1.0, t_dpdn = -2.0, t_rdy = -1.0, t_clk = -1.0;
-  always @(negedge smp) begin
-    t_smpfall = $realtime;
-    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
-      fails++;
-      $display("FAIL R1: smp fell with dp/dn at %t", $realtime);
-    end
-  end
-  always @(dp or dn) begin
-    t_dpdn = $realtime;
-    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
-      fails++;
-      $display("FAIL R1: dp/dn moved with smp falling at %t", $realtime);
-    end
-  end
+  `include "r1_check.svh"
   always @(posedge rdy) t_rdy = $realtime;
   always @(posedge clk) t_clk = $realtime;
   // Early reset: a cap that leaves +1/-1 for VCM off a rising edge must do so 0 ns after rdy.

@@ -48,20 +48,7 @@ module tester_tb;
 
   // R1: smp falling and dp/dn moving never at the same time (test frames included).
   realtime t_smpfall = -1.0, t_dpdn = -2.0;
-  always @(negedge smp) begin
-    t_smpfall = $realtime;
-    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
-      fails++;
-      $display("FAIL R1: smp fell with dp/dn at %t", $realtime);
-    end
-  end
-  always @(dp or dn) begin
-    t_dpdn = $realtime;
-    if (rst_n === 1'b1 && t_smpfall == t_dpdn) begin
-      fails++;
-      $display("FAIL R1: dp/dn moved with smp falling at %t", $realtime);
-    end
-  end
+  `include "r1_check.svh"
   always @(posedge rep) begin
     #(TCLK / 2);
     if (word != expw[nrep] || sel != exps[nrep]) begin

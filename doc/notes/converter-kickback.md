@@ -46,7 +46,6 @@ pair went from W*L = 10 to 5 um2 (lvt 10/0.5). Linearity at tt with five mismatc
 | pair (W/L, um) | tt | samples |
 |---|---|---|
 | 20/0.5 | 0.797 | 0.61, 1.00, 0.50, 1.50, 0.50 |
-| 16/0.5 | not run | |
 | 14/0.5 | 1.402 | four of five above 1 (worst 1.502) |
 | 12/0.5 | 0.602 | one above 1 (1.406) |
 | 10/0.5 (taken) | 0.406 | 0.597 to 0.805 |

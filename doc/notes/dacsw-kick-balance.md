@@ -32,10 +32,10 @@ stay inside their budgets (the VREF side was already the slower one and still se
 
 **Left.** The remaining ~1 mV peak is the corner spread of NMOS against lvt PMOS (about +-7% on
 the minimum-size pair) and the high-frequency part of the switch capacitances; the mean over the
-first 2 ns is 0.3 mV or less. The kickback bench with the frozen comparator still gives two
-wrong decisions of four at every corner: its four cases share one 50 ohm VREF source, so the VREF
+first 2 ns is 0.3 mV or less. The first kickback bench with the frozen comparator still gave two
+wrong decisions of four at every corner: its four cases shared one 50 ohm VREF source, so the VREF
 side carries four arrays' kick against each array's own ground resistor, which a single converter
-does not have. With a 50 ohm VREF and VCM source for each case (otherwise the same deck) the frozen
+does not have. With a 50 ohm VREF and VCM source for each case (the bench as it now stands) the frozen
 comparator makes no wrong decision at any corner, with a differential excursion up to the
 decision of 0.33 mV at tt, 0.23 mV at ss_cold and 1.38 mV at ff_hot (the former switches in
 the same deck: two wrong, 9.9 mV at tt).
