@@ -26,7 +26,7 @@
 * bottom-plate switches, and any inequality of the two sides' return paths makes it
 * differential during integration. W*L = 10 um2 (first cut, 4.2 mV offset sigma) gave 0.6 to
 * 1.5 LSB of linearity error in mismatch samples; 5 um2 halves the kick (linearity bench at tt
-* with five samples: 0.41, and 0.60 to 0.81 LSB) for about 5.6 mV of untrimmed offset, which the
+* with five samples: 0.41, and 0.60 to 0.81 LSB) for about 5.4 mV of untrimmed offset, which the
 * converter's figures do not carry (zero-input code, test-mode difference).
 * 47 devices.
 .subckt bulrush_comparator INP INN CLK OUTP OUTN RDY VDD VSS
@@ -37,7 +37,7 @@ XMCKN CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * --- StrongARM core
 XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: small drop keeps the pair's Vsg at ss_cold; regular Vt, off in reset
-XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair: lvt for Vsg ~1 V at 1.62 V (a regular pfet stays off at ss_cold); W*L = 5 um2: its channel charge is the kick that the array returns (see header), offset sigma ~5.6 mV
+XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair: lvt for Vsg ~1 V at 1.62 V (a regular pfet stays off at ss_cold); W*L = 5 um2: its channel charge is the kick that the array returns (see header), offset sigma 5.4 mV over ten samples at tt
 XM2  DN INP S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM1
 XM3  XP XN  DP  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled PMOS: regeneration gm, short L for speed
 XM4  XN XP  DN  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM3

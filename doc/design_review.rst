@@ -58,13 +58,15 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - "No terminal pair above 1.98 V" cannot hold for a boosted gate.
      - minor
      - Vgs, Vgd and Vds of every device within 1.98 V.
-     - bootstrap bench at every corner (vgs_max_v, vgd_max_v, vds_max_v).
+     - bootstrap bench at every corner (rows boot_vgs, boot_vgd, boot_vds), with full-scale
+       steps from the previous sample. Met at tt and ss_cold; missed at ff_hot by 13 to 74 mV
+       (pending).
    * - R7
      - The reset window was over-allocated (35 ns left 1.7 ns for bridges and drivers).
      - minor
      - The early reset has 32 ns.
-     - power bench: reset_lead_ns (reset plate at VCM before the next plate leaves it) and the
-       reference energy per conversion; the model's comparison is pending.
+     - power bench: reset_lead_ns (row early_reset_order) and the reference energy per
+       conversion; the model's comparison is pending.
    * - R8
      - The CI budget assumed one wave of runs.
      - minor
@@ -75,10 +77,11 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        keep the old decision while every row passes (RTL has no gate delays; an SDC with only CLK
        leaves it untimed).
      - serious
-     - RDY lags the settled OUTP/OUTN by at least 1 ns (a delay chain in the comparator cell);
+     - RDY lags the settled OUTP/OUTN by at least 1 ns (two long-channel inverters in the cell);
        the sequencer registers cmp on rdy with a one-hot enable that is stable a half clock
        before.
-     - comparator bench: rdy_lag_ns at every corner (goal: at least 1 ns). Pending: the flow's
+     - comparator bench: rdy_lag_ns at every corner (row cmp_rdy_lag, at least 1 ns; 1.23 ns at
+       ff_hot); the logic smoke deck (capture on rdy). Pending: the flow's
        SDC with rdy as a clock and cmp constrained against it, failing on unconstrained
        registers.
    * - C2
@@ -86,7 +89,8 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        every row, energy agreement included (error 12.5 to 14.3 % against 15 %).
      - serious
      - The power bench checks that each reset plate reaches VCM before the next plate leaves it.
-     - power bench: reset_lead_ns (goal: above zero), the script's tests
+     - power bench: reset_lead_ns (row early_reset_order, at least 5 ns; 36 ns at tt), the
+       script's tests
        ``Power.test_late_reset_is_caught``; pending: the logic bench's check of the same order.
    * - C3
      - With RDY = X·OUTP + Y·OUTN, X and Y rise together at the start of a decision; X passing
@@ -94,7 +98,9 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - serious
      - RDY = X·/Y·OUTP + Y·/X·OUTN with skewed thresholds: the losing node must be low too.
      - comparator bench: inputs of +-0.1 and +-0.59 mV after each previous decision, at every
-       corner (rdy_wrong = 0).
+       corner (row cmp_rdy_completion). Met at ss_cold and ff_hot; at tt the +-0.1 mV cases are
+       decided on the pair's 0.1 mV systematic offset and counted, so the row stands on the
+       pending list.
    * - K1
      - Found in the first whole-converter run, not by the reviews: the comparator's common-mode
        kick at the start of each decision returns through unequal P and N bottom-plate paths
@@ -103,4 +109,4 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - serious
      - The switch cell's ground path is the twin of its VREF path (on-resistance per cap, and a
        shared 50 ohm return resistor for the 50 ohm of the VREF source).
-     - kickback bench at every corner (goal: kick_wrong = 0); linearity bench.
+     - kickback bench at every corner (row kick_decisions, kick_wrong = 0); linearity bench.

@@ -3,7 +3,8 @@
 
 Usage: python3 scripts/results_table.py build/signoff/bulrush/report.json RUN-NAME
 
-One row for each row of the specification (signoff/bulrush.limits.toml): its limit, the
+One row for each row of the specification (signoff/bulrush.limits.toml), then the project's
+own rows on its block benches (signoff/bulrush.toml): its limit, the
 figure and where it was taken, the source (transistor benches or the model), and whether it
 is met. The README's table is this script's output, pasted with the run's name.
 """
@@ -19,10 +20,14 @@ def main():
         rep = json.load(f)
     with open("signoff/bulrush.limits.toml", "rb") as f:
         lim = tomllib.load(f)
+    with open("signoff/bulrush.toml", "rb") as f:
+        own = tomllib.load(f).get("spec", [])
+    for s in own:
+        s["own"] = True
     items = {i["name"]: i for i in rep["checks"]["spec"]["items"]}
     print("| Row | Limit | Figure | Corners | From | Status |")
     print("|---|---|---|---|---|---|")
-    for s in lim["spec"]:
+    for s in lim["spec"] + own:
         name = s["name"]
         unit = s.get("unit", "")
         bound = ("<= %g %s" % (s["max"], unit)) if "max" in s else (">= %g %s" % (s["min"], unit))
@@ -42,6 +47,8 @@ def main():
             if "no [[bench]]" in text:
                 status, text = "not built", "-"
         text = re.sub(r";? ?see build/\S+", "", text).replace("|", "/")
+        if s.get("own"):
+            name += " (project)"
         print("| %s | %s | %s | %s | %s | %s |" % (name, bound, text, corners, src, status))
     print()
     print("Figures from `%s` (%s)." % (run, report))

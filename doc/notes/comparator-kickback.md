@@ -1,4 +1,8 @@
-# Comparator: common-mode kickback decides by the DAC state (open)
+# Comparator: common-mode kickback decides by the DAC state
+
+*Closed elsewhere:* the return paths were matched in the switch cell and the input pair halved
+(design note *Comparator kickback turned into a differential error by the switches*). The
+comparator-side attempts below were not taken.
 
 **Seen.** On the array and switch cells in a converter state (kickback bench, residues of
 +-0.3 mV on the floating top plates), the comparator decides by the state, not the residue:
@@ -36,7 +40,7 @@ wrong sign while X and Y part, at 0.3 mV of residue).
 - A drain reservoir of 100 fF on each drain (nfet gate capacitance): threshold 3.08 mV, worse.
   The dip comes from the pair's resistance, not charge sharing.
 
-**Left open.** The cell is the first cut. Both mechanisms scale with the return-resistance
+**Left open at the time.** The cell was the first cut. Both mechanisms scale with the return-resistance
 difference of the bottom-plate paths, which belongs to the switch cell and the reference
 source, and with the kick charge times the pair's Ron, which goes with L squared. What is left to try:
 a drain-switched core with a real preamplifier gain (pair in saturation into a load reset to

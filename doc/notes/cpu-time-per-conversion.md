@@ -18,3 +18,6 @@ wake 3, power 1, powerdown 3, block benches) took 1188 s (19.8 min) on 8 cores i
 run (build/signoff/bulrush, 2026-12-23), within the 30 min aim; the testmode runs (about 12 min
 each) set the critical path. Faults added later rerun their rows at every corner and must aim at
 the short benches.
+
+**Second full run** (`signoff run signoff/bulrush.toml`, 2026-12-24, the cells as committed then,
+no helper simulations alongside): the spec check took 933 s (15.6 min) on 8 cores.
