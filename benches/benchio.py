@@ -66,6 +66,27 @@ def read_params(path):
     return params
 
 
+TCLK_NS = 1e3 / 12.0        # 12 MHz conversion clock
+EOC_TOL_NS = 5.0             # an EOC rise this far from the bench's schedule means misaligned codes
+
+
+def check_conversions(rows, n, first_eoc_clocks):
+    """Rows (index, EOC rise in ns, code) of n conversions, 12 clocks apart.
+
+    Each conversion must end where the deck's input schedule assumes (the first EOC rise at
+    first_eoc_clocks clock periods), or its input and its code would not belong together, and
+    each code must be a whole number in 0..1023. Returns the codes."""
+    if len(rows) != n:
+        raise BenchError("%d conversions read, %d expected" % (len(rows), n))
+    for i, (k, te_ns, code) in enumerate(rows):
+        expect = (first_eoc_clocks + 12 * i) * TCLK_NS
+        if int(k) != i or abs(te_ns - expect) > EOC_TOL_NS:
+            raise BenchError("conversion %d ended at %.1f ns, expected %.1f ns" % (i, te_ns, expect))
+        if code != int(code) or not 0 <= code <= 1023:
+            raise BenchError("conversion %d: %g is not a code" % (i, code))
+    return [int(r[2]) for r in rows]
+
+
 def figure(name, value, fmt="%.4f"):
     print(("%s = " + fmt) % (name, value))
 

@@ -10,10 +10,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchio import BenchError, figure, main_guard, read_params, read_table, run_dir  # noqa: E402
-
-TCLK_NS = 1e3 / 12.0
-EOC_TOL_NS = 5.0
+from benchio import (BenchError, check_conversions, figure, main_guard, read_params,  # noqa: E402
+                     read_table, run_dir)
 
 
 def endpoint_errors(xs, codes, zero_code):
@@ -35,16 +33,7 @@ def endpoint_errors(xs, codes, zero_code):
 
 def evaluate(rows, params):
     n = int(params["lin_n"])
-    if len(rows) != n:
-        raise BenchError("%d conversions read, %d expected" % (len(rows), n))
-    for i, (k, te_ns, code) in enumerate(rows):
-        if int(k) != i:
-            raise BenchError("conversion %d listed as %g" % (i, k))
-        expect = (13.5 + 12 * i) * TCLK_NS
-        if abs(te_ns - expect) > EOC_TOL_NS:
-            raise BenchError("conversion %d ended at %.1f ns, expected %.1f ns" % (i, te_ns, expect))
-        if code != int(code) or not 0 <= code <= 1023:
-            raise BenchError("conversion %d: %g is not a code" % (i, code))
+    check_conversions(rows, n, 13.5)
     xs = [params["lin_x%d" % i] for i in range(1, n - 1)]
     codes = [rows[i][2] for i in range(1, n - 1)]
     zero = rows[n - 1][2]

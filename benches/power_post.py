@@ -16,10 +16,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchio import BenchError, figure, main_guard, read_table, run_dir  # noqa: E402
+from benchio import (TCLK_NS, BenchError, check_conversions, figure, main_guard,  # noqa: E402
+                     read_table, run_dir)
 
-TCLK_NS = 1e3 / 12.0
-EOC_TOL_NS = 5.0
 CU_F = 10.125e-15
 VREF = 1.2
 N_CONV = 8
@@ -37,15 +36,7 @@ def energies(rows):
 
 
 def check_codes(rows, n):
-    if len(rows) != n:
-        raise BenchError("%d conversions read, %d expected" % (len(rows), n))
-    for i, (k, te_ns, code) in enumerate(rows):
-        expect = (13.5 + 12 * i) * TCLK_NS
-        if int(k) != i or abs(te_ns - expect) > EOC_TOL_NS:
-            raise BenchError("conversion %d ended at %.1f ns, expected %.1f ns" % (i, te_ns, expect))
-        if code != int(code) or not 0 <= code <= 1023:
-            raise BenchError("conversion %d: %g is not a code" % (i, code))
-    return [int(r[2]) for r in rows]
+    return check_conversions(rows, n, 13.5)
 
 
 def rising(n, m):

@@ -9,22 +9,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from benchio import BenchError, figure, main_guard, read_table, run_dir  # noqa: E402
-
-TCLK_NS = 1e3 / 12.0
-EOC_TOL_NS = 5.0
+from benchio import check_conversions, figure, main_guard, read_table, run_dir  # noqa: E402
 
 
 def evaluate(rows):
-    if len(rows) != 3:
-        raise BenchError("%d conversions read, 3 expected" % len(rows))
-    for i, (k, te_ns, code) in enumerate(rows):
-        expect = (73.5 + 12 * i) * TCLK_NS
-        if int(k) != i or abs(te_ns - expect) > EOC_TOL_NS:
-            raise BenchError("conversion %d ended at %.1f ns, expected %.1f ns" % (i, te_ns, expect))
-        if code != int(code) or not 0 <= code <= 1023:
-            raise BenchError("conversion %d: %g is not a code" % (i, code))
-    return abs(rows[0][2] - rows[2][2])
+    codes = check_conversions(rows, 3, 73.5)
+    return abs(codes[0] - codes[2])
 
 
 def main():
