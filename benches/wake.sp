@@ -5,7 +5,9 @@ bulrush-adc wake: first conversion after power-down against the settled code
 * judged against the third. Worst-case states at the start of power-down: top plates at the
 * opposite of the input (P low, N high) and the SR latch holding the opposite decision
 * (OUTP low), so a first decision that reads the old latch or a top plate that has not
-* tracked shows as a wrong code.
+* tracked shows as a wrong code. PD rises again 2 ns after edge 96 (r12 of the third
+* conversion), so r13 samples it high: a single reading before the next power-down, whose
+* code and EOC must still come (design review F1; the post script needs all three EOCs).
 .include cir/bulrush_bootstrap.sp
 .include cir/bulrush_array.sp
 .include cir/bulrush_dacsw.sp
@@ -15,7 +17,7 @@ bulrush-adc wake: first conversion after power-down against the settled code
 
 .param x_wake = 0.7998047
 Vrst rst_n_s 0 pwl(0 0 {tclk} 0 {tclk+1n} {vdd})
-Vpd pd_s 0 pwl(0 {vdd} {60.5*tclk+2n} {vdd} {60.5*tclk+3n} 0)
+Vpd pd_s 0 pwl(0 {vdd} {60.5*tclk+2n} {vdd} {60.5*tclk+3n} 0 {96.5*tclk+2n} 0 {96.5*tclk+3n} {vdd})
 Vtm tm_s 0 0
 Vsen sen_s 0 0
 Vsdi sdi_s 0 0

@@ -31,11 +31,11 @@
 * 47 devices.
 .subckt bulrush_comparator INP INN CLK OUTP OUTN RDY VDD VSS
 
-* --- clock buffer (CLK sees these two gates only)
+* --- CLOCK BUFFER (CLK sees these two gates only)
 XMCKP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail + 4 reset gates (~15 fF) with a sub-100 ps edge
 XMCKN CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls CKB low: tail on, resets off
 
-* --- StrongARM core
+* --- STRONGARM CORE
 XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: small drop keeps the pair's Vsg at ss_cold; regular Vt, off in reset
 XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair: lvt for Vsg ~1 V at 1.62 V (a regular pfet stays off at ss_cold); W*L = 5 um2: its channel charge is the kick that the array returns (see header), offset sigma 5.4 mV over ten samples at tt
 XM2  DN INP S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM1
@@ -48,13 +48,13 @@ XMR2 XN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 XMR3 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets DP: the reset state does not depend on the decision (no memory, kickback returned)
 XMR4 DN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMR3
 
-* --- high-threshold detectors, one per node (equal loads on XP and XN)
+* --- HIGH-THRESHOLD DETECTORS, one per node (equal loads on XP and XN)
 XMIPP XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-up against ...
 XMIPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ... a weak long NMOS: trips well above VDD/2
 XMINP XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMIPP
 XMINN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMIPN
 
-* --- SP = NOR(XPB, XN), SN = NOR(XNB, XP): weak series PMOS, strong NMOS on the loser's input
+* --- DECISION GATES SP = NOR(XPB, XN), SN = NOR(XNB, XP): weak series PMOS, strong NMOS on the loser's input
 XMSP1 SPA XPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up, detector side
 XMSP2 SP  XN  SPA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up, loser side
 XMSN1 SP  XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears SP while XP is not high
@@ -64,7 +64,7 @@ XMTP2 SN  XP  SNA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XMTN1 SN  XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMSN1
 XMTN2 SN  XP  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMSN2
 
-* --- NOR SR latch: OUTN = NOR(SP, OUTP), OUTP = NOR(SN, OUTN); SP = SN = 0 (reset) holds it
+* --- NOR SR LATCH: OUTN = NOR(SP, OUTP), OUTP = NOR(SN, OUTN); SP = SN = 0 (reset) holds it
 XMLP1 LNA  SP   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up, 2x n for the series pair
 XMLP2 OUTN OUTP LNA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up
 XMLN1 OUTN SP   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: loads are a few fF
@@ -74,7 +74,7 @@ XMLP4 OUTP OUTN LPA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMLN3 OUTP SN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMLN1
 XMLN4 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMLN2
 
-* --- completion: ZB = AOI22(SP, OUTP; SN, OUTN)
+* --- COMPLETION: ZB = AOI22(SP, OUTP; SN, OUTN)
 XMAP1 ZA SP   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ (SP | OUTP) ...
 XMAP2 ZA OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $
 XMAP3 ZB SN   ZA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ... in series with (SN | OUTN)
@@ -84,7 +84,7 @@ XMAN2 ZC OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMAN3 ZB SN   ZD  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ SN.OUTN
 XMAN4 ZD OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $
 
-* --- RDY lag: three inverters, the first two long-channel, so RDY trails OUTP/OUTN by >= 1 ns at
+* --- RDY LAG: three inverters, the first two long-channel, so RDY trails OUTP/OUTN by >= 1 ns at
 *     ff_hot (the sequencer registers OUTP on RDY's rising edge and needs setup time)
 XMD1P D1  ZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel: 1.2 ns lag at ff_hot with XMD2, 2.5 ns at ss_cold
 XMD1N D1  ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel

@@ -1,5 +1,13 @@
 * bulrush_dacsw: twenty three-level bottom-plate switches of the bulrush-adc array
 *
+* Ports  BP9..BP0 BN9..BN0 : bottom plates of the P and N arrays (cap 9 = 256 units ... cap 0 = T)
+*        DP9..DP0 DN9..DN0 : the sequencer's per-cap state, 0/VDD logic, gate inputs only
+*        VREF VCM          : 1.2 V reference and 0.6 V common mode (bench sources behind 50 ohm)
+*        VDD VSS           : driver supply and ground
+* Nodes  VSG               : shared ground return of the twenty ground NMOS (50 ohm to VSS)
+*        per bit: ndp ndn (input inverters), aq bq cq (requests A B C), gA gB gC (switch gates,
+*        active high), gAn gBn gCn (their complements: PMOS gates and the "off" read-back)
+*
 * One bulrush_dacsw_bit per capacitor k = 9..0 (cap 0 = termination unit), each driving the P-side
 * plate BPk and the N-side plate BNk.  Control per cap (sequencer levels 0/VDD, gate inputs only):
 *   DP=1 DN=0  state +1 : BP -> VSS, BN -> VREF          (request A)
@@ -34,7 +42,7 @@
 * power-down: the VCM NMOS is on there, and the VREF PMOS has its gate at VDD, 0.4 to 0.8 V above
 * its 1.2 V source.
 
-* ---- one capacitor's two three-level switches with their drivers ----------------------------------
+* ---- ONE CAPACITOR'S TWO THREE-LEVEL SWITCHES WITH THEIR DRIVERS ----------------------------------
 * wg: ground NMOS width, wr: VREF PMOS width, wc: VCM NMOS width, wdn/wdp: last driver stages
 .subckt bulrush_dacsw_bit BP BN DP DN VREF VCM VSG VDD VSS wg=0.42 wr=3.1 wc=0.42 wdn=0.42 wdp=0.84
 * input inverters (the sequencer's bridges see only these gates and the NAND inputs)
@@ -101,7 +109,7 @@ XMsNr BN gAn VREF VREF sky130_fd_pr__pfet_01v8_lvt w={wr} l=0.35 ad={wr*0.29} as
 XMsNc BN gC VCM VSS sky130_fd_pr__nfet_01v8_lvt w={wc} l=0.15 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} $ BN to VCM
 .ends bulrush_dacsw_bit
 
-* ---- the cell ------------------------------------------------------------------------------------
+* ---- THE CELL ------------------------------------------------------------------------------------
 .subckt bulrush_dacsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 VREF VCM VDD VSS
 * shared ground return of the twenty ground NMOS: the twin of the VREF source's 50 ohm that all VREF

@@ -110,3 +110,15 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - The switch cell's ground path is the twin of its VREF path (on-resistance per cap, and a
        shared 50 ohm return resistor for the 50 ohm of the VREF source).
      - kickback bench at every corner (row kick_decisions, kick_wrong = 0); linearity bench.
+   * - F1
+     - Found in the reading of the sequencer for the array step: code and EOC loaded at r13
+       only when the next edge still ran conversions. A host that holds PD low for exactly the
+       twelve edges of one conversion (PD, or TM, sampled high at r13) got no EOC and kept the
+       previous code, which loses the single readings between power-downs that are this
+       converter's normal use.
+     - serious
+     - Code and EOC load whenever a conversion has run its twelfth clock, whatever r13 samples.
+     - wake bench at every corner (PD sampled high at r13 of its last conversion; the script
+       fails without that conversion's EOC); the logic smoke benches (Icarus: PD and TM high at
+       r13; d_cosim deck: conversions 22 and 23). Both failed on the sequencer before the fix
+       (2 failures each).

@@ -24,7 +24,9 @@
 //
 // Power-down and reset: pd (sampled) or rst_n low (asynchronous) give smp = cmp_clk = 0,
 // caps at VCM, eoc = 0, sdo = 0, code held (reset: code = 0, sreg = 0). The first rising
-// edge that sees pd (and tm) low is r1 of a conversion.
+// edge that sees pd (and tm) low is r1 of a conversion. A conversion that has run its twelfth
+// clock still loads code and raises eoc at r13 when pd or tm is sampled high there (a single
+// reading between power-downs: pd low for exactly the twelve edges r1..r12, design review F1).
 //
 // Decision capture (rdy domain). rdy is the comparator's completion signal: it rises at least
 // 1 ns after cmp settles and falls a few ns after cmp_clk falls. Each decision j owns one
@@ -72,7 +74,7 @@ module bulrush_seq (
   localparam logic [3:0] N_CONV = 4'd12;  // clocks a conversion
   localparam logic [3:0] N_FRAME = 4'd5;  // clocks a test frame
 
-  // ---------------- clk domain state ----------------
+  // ---------------- CLK DOMAIN STATE ----------------
   logic [ 1:0] mode;
   logic [ 3:0] cnt;  // number of the current clock (0 when idle or shifting)
   logic [19:0] sreg;  // test state register
@@ -82,12 +84,12 @@ module bulrush_seq (
   logic [10:1] dec_q;  // one-hot: decision j is taken in this clock
   logic        clr_q;  // clears the rdy-domain captures (clock 2)
 
-  // ---------------- rdy domain captures ----------------
+  // ---------------- RDY DOMAIN CAPTURES ----------------
   logic        c1;  // decision 1 (or the test frame's decision)
   logic        g1;  // rdy rose for decision 1
   logic [10:2] z;  // decision j disagreed with p
 
-  // ---------------- next state, from inputs sampled at the coming rising edge ----------
+  // ---------------- NEXT STATE, from inputs sampled at the coming rising edge ----------
   logic [ 1:0] mode_n;
   logic [ 3:0] cnt_n;
   logic        conv_n, frame_n;
@@ -180,9 +182,10 @@ module bulrush_seq (
       dec_q[1] <= (conv_n && cnt_n == 4'd3) || (frame_n && cnt_n == 4'd4);
       for (int j = 2; j <= 10; j++) dec_q[j] <= conv_n && (cnt_n == 4'(j + 2));
       if (conv_n && cnt_n == 4'd4) p_q <= d1_now;
-      // A conversion ends at r13 only if the next edge still runs conversions.
-      eoc <= (mode == M_CONV) && (cnt == N_CONV) && conv_n;
-      if ((mode == M_CONV) && (cnt == N_CONV) && conv_n) code <= code_n;
+      // A conversion that has run its twelfth clock ends at r13 whatever this edge does: a
+      // single reading with pd or tm sampled high at r13 still gets its code and eoc (F1).
+      eoc <= (mode == M_CONV) && (cnt == N_CONV);
+      if ((mode == M_CONV) && (cnt == N_CONV)) code <= code_n;
       if (mode_n == M_SHIFT) begin
         sreg <= {sreg[18:0], sdi};
         sdo  <= sreg[18];  // = the new sreg[19] (read-back)
@@ -194,7 +197,7 @@ module bulrush_seq (
     end
   end
 
-  // ---------------- rdy-domain capture flops ----------------
+  // ---------------- RDY-DOMAIN CAPTURE FLOPS ----------------
   logic cap_clr;
   assign cap_clr = ~rst_n | clr_q;
 

@@ -5,7 +5,10 @@
 * Checks: 22 conversions of DC inputs at code centres (1,0,1,0 patterns, ends, mid-scale,
 * random) against floor(512(x+1)); two without rdy (every bit = d1); pd high 3 us from the
 * middle of a conversion (dropped), released one clock before a rising edge that starts the
-* next conversion; the early reset of cap 9 between rdy and the next rising edge.
+* next conversion; the early reset of cap 9 between rdy and the next rising edge; two single
+* readings (F1): conversion 22 ends with pd sampled high at its r13, and conversion 23 (pd
+* released one clock before its r1) with tm sampled high at its r13; each still gives its
+* code and eoc.
 * Run from the project root: ngspice -b tests/logic_smoke/seq_convert.sp
 .param vdd = 1.8
 .param vref = 1.2
@@ -15,13 +18,17 @@
 .param ta = {tr1(20) + 43*tc}         $ r1 of conversion 21: conversion 20 dropped by pd
 .func xc(c) {vref*((c + 0.5)/512 - 1)} $ differential input at the centre of code c
 
-* ---- clock and control pins (analog, as in the top level) ----
+* ---- CLOCK AND CONTROL PINS (analog, as in the top level) ----
 vclk a_clk 0 pulse(0 {vdd} {tc/2 - 0.5n} 1n 1n {tc/2 - 1n} {tc})
 vrst a_rstn 0 pwl(0 0 {2*tc - 0.5n} 0 {2*tc + 0.5n} {vdd})
 * pd: high from just after r7 of conversion 20 for 3 us, then low one clock before r1
 vpd a_pd 0 pwl(0 0 {tr1(20) + 6*tc + 2n} 0 {tr1(20) + 6*tc + 3n} {vdd}
-+ {tr1(20) + 6*tc + 2n + 3u} {vdd} {tr1(20) + 6*tc + 3n + 3u} 0)
-vtm a_tm 0 0
++ {tr1(20) + 6*tc + 2n + 3u} {vdd} {tr1(20) + 6*tc + 3n + 3u} 0
+* pd: high again from the falling edge after r12 of conversion 22 (sampled high at its r13),
+* low one clock before r1 of conversion 23
++ {ta + 23.5*tc} 0 {ta + 23.5*tc + 1n} {vdd} {ta + 29.5*tc} {vdd} {ta + 29.5*tc + 1n} 0)
+* tm: high from the falling edge after r12 of conversion 23 (sampled high at its r13)
+vtm a_tm 0 pwl(0 0 {ta + 41.5*tc} 0 {ta + 41.5*tc + 1n} {vdd})
 vsen a_sen 0 0
 vsdi a_sdi 0 0
 * rdy_en low for conversions 17 and 18 (no rdy at all: metastable comparator)
@@ -51,9 +58,10 @@ vin vin 0 pwl(
 + {tr1(20)+0.5*tc} {xc(455)} {tr1(20)+0.5*tc+1n} {xc(222)}
 + {(ta+0*tc)+0.5*tc} {xc(222)} {(ta+0*tc)+0.5*tc+1n} {xc(777)}
 + {(ta+12*tc)+0.5*tc} {xc(777)} {(ta+12*tc)+0.5*tc+1n} {xc(123)}
++ {(ta+30*tc)+0.5*tc} {xc(123)} {(ta+30*tc)+0.5*tc+1n} {xc(600)}
 + )
 
-* ---- bridges and the sequencer ----
+* ---- BRIDGES AND THE SEQUENCER ----
 .model abr adc_bridge in_low = 0.9 in_high = 0.9
 .model dbr dac_bridge out_low = 0 out_high = 1.8 out_undef = 0.9 t_rise = 0.2n t_fall = 0.2n
 .model seq d_cosim simulation = "build/cosim/bulrush_cosim.so"
@@ -67,7 +75,7 @@ aout [smp cmp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn
 +  a_dn9 a_dn8 a_dn7 a_dn6 a_dn5 a_dn4 a_dn3 a_dn2 a_dn1 a_dn0
 +  a_c9 a_c8 a_c7 a_c6 a_c5 a_c4 a_c3 a_c2 a_c1 a_c0 a_eoc a_sdo a_rdy] dbr
 
-* ---- stand-in analog: ideal DAC, comparator, rdy ----
+* ---- STAND-IN ANALOG: ideal DAC, comparator, rdy ----
 * cap k state s = (dp - dn): +1 moves top P down and top N up by VREF/2 * w/256 (w = 2^(k-1),
 * the termination w = 1); 11 and 00 are VCM.
 btop vtop 0 v = v(vin) - {vref/512/vdd}*(256*(v(a_dp9)-v(a_dn9)) + 128*(v(a_dp8)-v(a_dn8))
@@ -96,19 +104,22 @@ save vcode vcaps a_smp a_cmpclk a_eoc a_rdy a_dp9 a_dn9 a_dp8 a_sdo
 let tc = 1/12e6
 let t0 = 2.5*tc
 let ta = t0 + 12*tc*20 + 43*tc
-* the run ends after two more conversions
-let tend = ta + 24.6*tc
+* the run ends after conversion 23 (r1 at ta + 30 tc)
+let tend = ta + 42.6*tc
 tran 0.1n $&tend
 let nfail = 0
-* expected codes, conversions 0..22 (20 is dropped by pd: 9999)
-compose expc values 682 341 0 1023 511 512 767 768 1 1022 853 170 683 340 665 100 900 0 1023 455 9999 777 123
+* expected codes, conversions 0..23 (20 is dropped by pd: 9999)
+compose expc values 682 341 0 1023 511 512 767 768 1 1022 853 170 683 340 665 100 900 0 1023 455 9999 777 123 600
 let n = 0
-while n < 23
+while n < 24
   if expc[n] < 1024
     if n < 21
       let tr = t0 + 12*tc*n
     else
       let tr = ta + 12*tc*(n - 21)
+    end
+    if n = 23
+      let tr = ta + 30*tc
     end
     let tread = tr + 12.5*tc
     meas tran cgot find v(vcode) at = $&tread

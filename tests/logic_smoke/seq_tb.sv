@@ -4,7 +4,8 @@
 // cmp_clk falls. Checks: every one of the 1024 codes at its centre and 200 seeded random
 // inputs against floor(512(x+1)); no unknown output after reset; smp never falls on an edge
 // where dp/dn move; every early reset lies between rdy and the next rising edge; a
-// conversion without rdy gives d1's bit in every place. Prints smoke_failures = N.
+// conversion without rdy gives d1's bit in every place; a single reading with pd or tm
+// sampled high at r13 still gives its code and eoc (F1). Prints smoke_failures = N.
 `timescale 1ns / 1ps
 module seq_tb;
   localparam real TCLK = 1000.0 / 12.0;  // 12 MHz
@@ -68,6 +69,30 @@ module seq_tb;
     #1 c = code;
   endtask
 
+  // One conversion out of power-down: pd falls half a clock before r1, and at the falling
+  // edge after r12 pd (by_tm = 0) or tm (by_tm = 1) rises, so r13 samples it high.
+  task automatic single_shot(input real x, input bit by_tm);
+    int exp_s;
+    exp_s = ideal_code(x);
+    vin = x * VREF;
+    pd  = 1'b0;
+    repeat (12) @(posedge clk);  // r1 .. r12
+    @(negedge clk);
+    if (by_tm) tm = 1'b1;
+    else pd = 1'b1;
+    @(posedge clk);  // r13
+    #1;
+    if (eoc !== 1'b1 || code != exp_s) begin
+      fails++;
+      $display("FAIL single reading (%s high at r13): eoc %b code %0d, expected 1 and %0d",
+               by_tm ? "tm" : "pd", eoc, code, exp_s);
+    end
+    if (by_tm) begin
+      @(negedge clk) tm = 1'b0;
+      pd = 1'b1;
+    end
+  endtask
+
   int c, exp_c, seed = 12345;
   real x;
   initial begin
@@ -113,6 +138,13 @@ module seq_tb;
       $display("FAIL no-rdy -0.3: code %0d, expected 0", c);
     end
     no_rdy = 1'b0;
+    // Single readings (F1): pd low for exactly the twelve edges r1..r12, then pd, or tm,
+    // sampled high at r13; the code and eoc must still come at r13.
+    @(negedge clk) pd = 1'b1;
+    repeat (3) @(negedge clk);
+    single_shot(0.55, 1'b0);
+    repeat (3) @(negedge clk);
+    single_shot(-0.35, 1'b1);
     $display("smoke_failures = %0d", fails);
     $finish;
   end

@@ -24,7 +24,7 @@ vclk a_clk 0 pulse(0 {vdd} {tc/2 - 0.5n} 1n 1n {tc/2 - 1n} {tc})
 .model tst d_cosim simulation = "build/cosim/bulrush_tester.so" irreversible = 2
 ain [a_clk] [clk] abr
 
-* ---- tester ----
+* ---- TESTER ----
 atst [clk sdo eoc c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
 + [rst_n pd tm sen sdi sel rep fin fail w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] tst
 atout [sel rep fin fail w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
@@ -34,7 +34,7 @@ bword vword 0 v = (-2048*v(a_w11) + 1024*v(a_w10) + 512*v(a_w9) + 256*v(a_w8) + 
 * ideal input DAC
 bvin vin 0 v = v(a_sel)/{vdd}*{vref/2} + v(vword)*{lsb/16}
 
-* ---- sequencer ----
+* ---- SEQUENCER ----
 aseq [clk rst_n pd tm sen sdi cmp rdy]
 + [smp cmp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 +  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc sdo] seq
@@ -43,7 +43,7 @@ aout [smp cmp_clk dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn
 + [a_smp a_cmpclk a_dp9 a_dp8 a_dp7 a_dp6 a_dp5 a_dp4 a_dp3 a_dp2 a_dp1 a_dp0
 +  a_dn9 a_dn8 a_dn7 a_dn6 a_dn5 a_dn4 a_dn3 a_dn2 a_dn1 a_dn0 a_sdo] dbr
 
-* ---- stand-in analog: DAC with cap 9 heavy by e9 units, comparator with offset vos ----
+* ---- STAND-IN ANALOG: DAC with cap 9 heavy by e9 units, comparator with offset vos ----
 btop vtop 0 v = v(vin) - {vos} - {vref/512/vdd}*((256 + {e9})*(v(a_dp9)-v(a_dn9))
 + + 128*(v(a_dp8)-v(a_dn8)) + 64*(v(a_dp7)-v(a_dn7)) + 32*(v(a_dp6)-v(a_dn6))
 + + 16*(v(a_dp5)-v(a_dn5)) + 8*(v(a_dp4)-v(a_dn4)) + 4*(v(a_dp3)-v(a_dn3))
