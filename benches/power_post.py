@@ -9,8 +9,9 @@ $SIGNOFF_DIR. Over conversions 1..8 (8 us at 1 MS/s):
                  plan's 148.8 (EMCS, reset first) and 170.2 (plain MCS) for uniform codes;
   reset_lead_ns = over every early reset in the run (decision j >= 2 against the first), the
                  least time from the reset plate reaching VCM (within 20 mV) to the next plate
-                 leaving it (half way to its new level). A
-                 reset that moves with the next cap, or later, gives zero or less.
+                 leaving it (half way towards its new level: ground when p = 1, VREF when
+                 p = 0, on the P side). A reset that moves with the next cap, or later, gives
+                 zero or less.
 """
 import os
 import sys
@@ -23,9 +24,10 @@ CU_F = 10.125e-15
 VREF = 1.2
 N_CONV = 8
 AT_VCM_V = 0.02          # a plate within 20 mV of the VCM pin counts as at VCM
-LEFT_VCM_V = 0.3         # a plate half way (0.3 V) to ground or VREF has left VCM; the
-                         # reset of a large cap kicks its neighbours by tens of mV through
-                         # the top plate, which is no move
+LEFT_VCM_V = 0.3         # a plate half way (0.3 V) towards its new level has left VCM. The
+                         # reset of a large cap kicks the plates at VCM through the top plate
+                         # the other way, towards the level the reset plate left (cap 9's
+                         # reset at ss_cold: 0.30 V for about 1 ns), which is no move
 
 
 def energies(rows):
@@ -74,7 +76,10 @@ def reset_leads(codes, plates):
                 raise BenchError("plate table ends before %.1f ns" % f)
             col_k = 10 - k            # column of BPk: bp9 is column 1
             arrive = first(i0, end, col_k, lambda d: abs(d) < AT_VCM_V)
-            leave = first(i0, end, col_k + 1, lambda d: abs(d) > LEFT_VCM_V)
+            if bits[0]:               # p = 1: P plates go to ground
+                leave = first(i0, end, col_k + 1, lambda d: d < -LEFT_VCM_V)
+            else:                     # p = 0: P plates go to VREF
+                leave = first(i0, end, col_k + 1, lambda d: d > LEFT_VCM_V)
             if leave is None:
                 raise BenchError("conversion %d: cap %d never left VCM" % (n, k - 1))
             leads.append(leave - (arrive if arrive is not None else end))

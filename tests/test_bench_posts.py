@@ -194,6 +194,23 @@ class Power(unittest.TestCase):
         leads = power_post.reset_leads(codes, rows)
         self.assertAlmostEqual(min(leads), 0.5 * TC - 9.0, delta=1.01)
 
+    def test_kick_away_from_the_move_is_no_move(self):
+        # as each reset lands, every plate at VCM is kicked 0.35 V towards the level that the
+        # reset plate left (up for p = 1, whose plates go to ground) for 2 ns: no plate has moved
+        codes = [512, 37, 990, 201]
+        rows = self.plates(codes, 5.0)
+        for n, c in enumerate(codes):
+            p = (c >> 9) & 1
+            kick = 0.35 if p else -0.35
+            for m in range(1, 13):
+                f = power_post.rising(n, m) + 0.5 * TC
+                for r in rows:
+                    if f + 5.0 <= r[0] * 1e9 <= f + 7.0:
+                        r[1:10] = [v + kick if abs(v - 0.6) < 1e-9 else v for v in r[1:10]]
+        leads = power_post.reset_leads(codes, rows)
+        # the reset plate itself, kicked too, counts as at VCM from 8 ns after the fall
+        self.assertAlmostEqual(min(leads), 0.5 * TC - 8.0, delta=1.01)
+
     def test_late_reset_is_caught(self):
         codes = [512, 37, 990, 201]
         leads = power_post.reset_leads(codes, self.plates(codes, 0.5 * TC + 3.0))
