@@ -14,8 +14,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: build
 
 include mk/logic.mk
+include mk/layout.mk
 
-build: cosim tester array-check
+build: cosim tester array-check layout
 
 array:
 	$(PYTHON) scripts/gen_array.py > cir/bulrush_array.sp

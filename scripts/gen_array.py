@@ -4,17 +4,14 @@
 Usage: python3 scripts/gen_array.py > cir/bulrush_array.sp
 
 Every unit is its own instance because copies made with m share one mismatch draw.
-The estimated wiring loads stand until the drawn array is extracted; their values are
-written into the netlist's header.
+The netlist holds the 1024 units and nothing else: it is the schematic that LVS matches
+against the drawn array (layout/bulrush_array.tcl), where ideal capacitors fail. Wiring
+loads come from the extracted layout (signoff's "c" parasitics), not from estimates here.
 """
 import sys
 
 UNIT_W_UM = 2.1          # drawn side; the kit's model adds 0.15 um a side: 2.25 um, 10.1 fF
 CAPS = [(k, 2 ** (k - 1)) for k in range(9, 0, -1)] + [(0, 1)]   # (index, units); 0 = termination
-TOP_WIRE_FF = 40.0       # top-plate route on met4 from the array to the switch and comparator
-TOP_PER_UNIT_FF = 0.05   # fringe of each top plate to the grounded dummies and shield
-BP_WIRE_FF = 2.0         # each bottom-plate bus from the switch to its group
-BP_PER_UNIT_FF = 0.35    # met3 bottom plate to substrate (area and fringe) plus its share of the bus
 
 
 def main(out=sys.stdout):
@@ -27,10 +24,8 @@ def main(out=sys.stdout):
     w("* Unit: sky130_fd_pr__cap_mim_m3_1 w = l = %.2f um (2.25 um in the kit's model, 10.1 fF at nominal).\n" % UNIT_W_UM)
     w("* c0 (capm, top plate) on TOPP/TOPN: the lower-parasitic plate faces the sampled node;\n")
     w("* c1 (met3, bottom plate) on BPk/BNk, driven by bulrush_dacsw.\n")
-    w("* Estimated wiring loads (schematic only, until the drawn array is extracted):\n")
-    top_ff = TOP_WIRE_FF + TOP_PER_UNIT_FF * units
-    w("*   top plate to VSS: %.0f fF + %.2f fF a unit = %.1f fF per side\n" % (TOP_WIRE_FF, TOP_PER_UNIT_FF, top_ff))
-    w("*   bottom plate k to VSS: %.0f fF + %.2f fF a unit (cap 9: %.1f fF)\n" % (BP_WIRE_FF, BP_PER_UNIT_FF, BP_WIRE_FF + BP_PER_UNIT_FF * 256))
+    w("* No wiring loads here (ideal capacitors fail LVS): the converter's benches simulate the\n")
+    w("* extracted layout (layout/bulrush_array.tcl), whose parasitics replace the earlier estimates.\n")
     w("* Dummies (a ring, both plates at VSS) belong to the layout and carry no charge: not listed here.\n")
     bp = " ".join("BP%d" % k for k, _ in CAPS)
     bn = " ".join("BN%d" % k for k, _ in CAPS)
@@ -39,9 +34,6 @@ def main(out=sys.stdout):
         for k, n in CAPS:
             for u in range(n):
                 w("XC%s%d_%d %s %s%d sky130_fd_pr__cap_mim_m3_1 w=%.2f l=%.2f\n" % (side, k, u, top, plate, k, UNIT_W_UM, UNIT_W_UM))
-        w("Cwt%s %s VSS %.2ff\n" % (side, top, top_ff))
-        for k, n in CAPS:
-            w("Cwb%s%d %s%d VSS %.2ff\n" % (side, k, plate, k, BP_WIRE_FF + BP_PER_UNIT_FF * n))
     w(".ends bulrush_array\n")
 
 

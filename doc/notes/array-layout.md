@@ -1,0 +1,52 @@
+# The drawn capacitor array (layout/bulrush_array.tcl)
+
+**Floorplan.** 34 x 34 sites of 5.2 x 5.1 um (175.6 x 192.6 um with the buses, 34,073 um2): a
+ring of 132 dummies (both plates on VSS, joined by met3) around 32 x 32 active units, drawn by
+the kit's `sky130_fd_pr__cap_mim_m3_1` generator (w = l = 2.1 um) into one unit cell placed by
+`getcell`. Columns go P N N P, and each N unit sits beside a P unit of the same group. In each
+side's 16 x 32 grid, cap 9 holds the checkerboard; the other 16 sites of a column belong to one
+group, chosen by column pair (u, 15 - u): four pairs cap 8, two cap 7, one cap 6, and one pair
+shared by cap 5 and caps 4..0 (a ruler sequence, cap 0 and cap 1 each other's image near the
+centre). Every group is symmetric under the half turn about the centre, so P and N share one
+centroid; `doc/bulrush_array.png` shows it.
+
+**Layers.** Top plate: capm, the generator's met4 patch, a met4 riser joining the next unit's
+patch (one met4 line a column, over the units' own plates), a via4 and met5 pad in every unit;
+met5 from the top row over the top dummy row to the TOPP bus (met5) or down to met4 under it to
+the TOPN bus (met4). Bottom plate: met3, via2 to a met2 stub (identical in every unit), via1 to
+the group's met1 track under the column, tracks down through the bottom dummy row to 20 met2
+buses. Met2 shields on VSS lie under the gaps between rows. Columns q = 1, 3 are mirrored, so a
+column gap faces two bottom-plate via3 strips or two top plates of one net.
+
+**Extracted figures** (`signoff run signoff/bulrush_array.toml`, 2026-12-24 03:21 UTC, SIGNOFF
+PASS: DRC zero in KLayout and Magic, LVS unique match, planted fault caught). Weight errors at tt,
+LSB, caps 9..0: -0.0127 -0.0222 +0.0020 +0.0010 -0.0042 +0.0133 +0.0053 +0.0123 +0.0024 +0.0029;
+worst 0.0222 (tt), 0.0187 (ss_cold), 0.0271 (ff_hot), limit 0.1. Unit 11.24 fF (MiM plus its own
+wiring); TOPP 5993 fF in all, 227 fF of it neither plate (104 to VSS, 29 to the substrate, 78 to
+TOPN); the differential steps reach the top plates 5.18 % short (atten_pct). Extraction: pex 2 s,
+lvs 2 s; `signoff extract` about 2.5 s.
+
+**Converter on the extracted array** (`signoff sim signoff/bulrush.toml linearity --corner tt
+--out build/signoff/layout-lin`, 2026-12-24 03:27 UTC): max_err_lsb 0.806 nominal, 0.622..0.806
+over the five mismatch samples (limit 1), gain_err_pct 5.5..5.6 (1.3..1.7 on the schematic).
+
+## Failures met
+- **via4 on the capm's met4 patch** cut the MiM contact (6,144 Magic DRC errors, "MiM cap contact
+  width"): mimcc does not stack. Fix: the patch rises past the capm to the via4; the plate grows
+  over it (row pitch 3.7 -> 5.1 um).
+- **Weights 0.078 LSB** on the first array (bit-reversed checkerboard, met5 strip a column).
+  Causes: (1) Magic's stack puts the MiM contact (mimcc, 2.67 um) under met3 (2.79 um), so every
+  met1/met2/li route within about 5 um of a unit couples to its top plate, 2 to 6 aF a unit
+  passed, through any shield (checked on a five-unit test); small groups had long tracks per unit.
+  (2) A bottom plate's via3 strip faces the next column's top plate (0.14 fF): the last P column
+  had a dummy there. Fix: one group a column besides cap 9 (0.044 LSB), then mirrored columns.
+- **Converter clipped**: with met5 strips and met4 VSS shields between columns each top plate
+  carried 491 fF besides its units (top_par_ff), the gain error rose to 10.6 % and codes at +-0.9 FS reached 0 or 1023 with
+  the comparator's offset: linearity samples 0.557..4.39 LSB (run of 03:12 UTC). Fix: mirrored
+  columns in place of shields, met4 column lines in place of met5 strips: 227 fF, 5.5 % gain error.
+- met5 pads under 4 um2 (met5.4) and a bus via past the bus end (m2.5): pads 1.8 x 2.3 um, buses
+  longer.
+
+**Left.** The 5.5 % gain error (top-plate load 227 fF plus the TOPN coupling) is four times the
+schematic's estimate. The worst linearity sample is where it was on the schematic array (0.806
+against 0.805 LSB), but the margin of the +-0.9 FS inputs to codes 0 and 1023 is smaller.
