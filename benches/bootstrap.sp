@@ -12,7 +12,7 @@ bulrush_bootstrap block bench: on resistance, device stress, hold droop, energy,
 *   then     : track IN = 0.6 V at 9.5 us, hold; IN rises to 1.2 V; droop likewise; SMP stays low
 *              2.33 us to the end (13 us): i_pd_ua = VDD current averaged over 12..13 us.
 * e_cycle_pj: VDD energy over conversions k = 1..4, divided by 4.
-* vgs/vgd/vds_max_v: largest magnitude over all 21 MOSFETs and the whole run (every input level,
+* vgs/vgd/vds_max_v: largest magnitude over all 16 MOSFETs and the whole run (every input level,
 * both full-scale steps, track, hold and both edges).
 .include cir/bulrush_bootstrap.sp
 
@@ -36,13 +36,14 @@ X1 in out smp vdd 0 bulrush_bootstrap
 
 Bsw vsw 0 V = v(out) - v(in)
 .save v(vsw) v(in) v(out) v(smp) v(vdd) i(vdd)
-.save v(x1.sb) v(x1.sp) v(x1.sbd) v(x1.sbs) v(x1.m4) v(x1.g) v(x1.ct) v(x1.cb) v(x1.n) v(x1.x)
+.save v(x1.smpf) v(x1.sb) v(x1.sp) v(x1.sbd) v(x1.sbs) v(x1.g) v(x1.ct) v(x1.cb) v(x1.n)
 * Gear integration: the trapezoidal rule rings on the small driver nodes and shows 0.2 V of false
-* overshoot in the stress figures.
+* overshoot in the stress figures.  Step 0.05 ns: at ff_hot the stress figures move by under 0.5 mV
+* from 0.05 to 0.01 ns, while 0.2 ns misread them by 5 mV (the SMP buffers' edges are 0.5 to 1.6 ns).
 .options method=gear
 .control
 set num_threads=1
-tran 0.2n 13u 0 0.2n
+tran 0.05n 13u 0 0.05n
 
 let rmax = 0
 let rmin = 1e9
@@ -69,10 +70,10 @@ echo ron_max_ohm = $&ron_max_ohm
 echo ron_min_ohm = $&ron_min_ohm
 
 * device stress over the whole run: elementwise running maximum, max(a,b) = (a+b+|a-b|)/2
-* devices as (drain gate source), in the cell's order: Mi1n Mi1p Mi2n Mi2p Mi3n Mi3p Mi4p Mi4n Mi4r Ms MPc MN3 MN3s MPg MNin MPz MNza MNzb MNg1 MNg2 MPx
+* devices as (drain gate source), in the cell's order: Mi1n Mi1p Mi2n Mi2p Mi3n Mi3p Ms MPc MN3 MN3s MPg MNin MPn MNza MNzb MNd
 let vz = 0 * v(vdd)
-let mgs = abs(v(smp) - vz)
-let y = abs(v(smp) - v(vdd))
+let mgs = abs(v(x1.smpf) - vz)
+let y = abs(v(x1.smpf) - v(vdd))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.sb) - vz)
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
@@ -81,12 +82,6 @@ let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.sp) - vz)
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.sp) - v(vdd))
-let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(x1.sp) - v(vdd))
-let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(x1.sp) - v(x1.m4))
-let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(vdd) - vz)
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.g) - v(in))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
@@ -100,22 +95,18 @@ let y = abs(v(x1.n) - v(x1.ct))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.g) - v(in))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(x1.g) - v(x1.ct))
+let y = abs(v(x1.sp) - v(vdd))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.sp) - v(x1.cb))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let y = abs(v(x1.g) - v(x1.cb))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(vdd) - v(x1.x))
-let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(x1.sb) - vz)
-let mgs = 0.5 * (mgs + y + abs(mgs - y))
-let y = abs(v(x1.sb) - v(vdd))
+let y = abs(v(x1.n) - v(x1.cb))
 let mgs = 0.5 * (mgs + y + abs(mgs - y))
 let vgs_max_v = vecmax(mgs)
 echo vgs_max_v = $&vgs_max_v
-let mgd = abs(v(smp) - v(x1.sb))
-let y = abs(v(smp) - v(x1.sb))
+let mgd = abs(v(x1.smpf) - v(x1.sb))
+let y = abs(v(x1.smpf) - v(x1.sb))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.sb) - v(x1.sp))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
@@ -124,12 +115,6 @@ let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.sp) - v(x1.sbd))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.sp) - v(x1.sbd))
-let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(x1.sp) - v(x1.sbs))
-let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(x1.sp) - v(x1.sbs))
-let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(vdd) - v(x1.m4))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.g) - v(out))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
@@ -143,17 +128,13 @@ let y = abs(v(x1.n) - v(x1.g))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.g) - v(x1.cb))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(x1.g) - v(x1.n))
+let y = abs(v(x1.sp) - v(x1.n))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.sp) - v(x1.n))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let y = abs(v(x1.g) - v(x1.n))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(vdd) - v(x1.g))
-let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(x1.sb) - v(x1.x))
-let mgd = 0.5 * (mgd + y + abs(mgd - y))
-let y = abs(v(x1.sb) - v(x1.x))
+let y = abs(v(x1.n) - v(x1.g))
 let mgd = 0.5 * (mgd + y + abs(mgd - y))
 let vgd_max_v = vecmax(mgd)
 echo vgd_max_v = $&vgd_max_v
@@ -168,12 +149,6 @@ let y = abs(v(x1.sbd) - vz)
 let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(x1.sbd) - v(vdd))
 let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.sbs) - v(vdd))
-let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.sbs) - v(x1.m4))
-let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.m4) - vz)
-let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(out) - v(in))
 let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(x1.ct) - v(vdd))
@@ -186,27 +161,23 @@ let y = abs(v(x1.g) - v(x1.ct))
 let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(x1.cb) - v(in))
 let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.n) - v(x1.ct))
+let y = abs(v(x1.n) - v(vdd))
 let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(x1.n) - v(x1.cb))
 let mds = 0.5 * (mds + y + abs(mds - y))
 let y = abs(v(x1.n) - v(x1.cb))
 let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.g) - v(x1.x))
-let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.x) - vz)
-let mds = 0.5 * (mds + y + abs(mds - y))
-let y = abs(v(x1.x) - v(vdd))
+let y = abs(v(x1.g) - v(x1.cb))
 let mds = 0.5 * (mds + y + abs(mds - y))
 let vds_max_v = vecmax(mds)
 echo vds_max_v = $&vds_max_v
 * per-device maxima, for the log
-let a1 = vecmax(abs(v(smp) - vz))
-let a2 = vecmax(abs(v(smp) - v(x1.sb)))
+let a1 = vecmax(abs(v(x1.smpf) - vz))
+let a2 = vecmax(abs(v(x1.smpf) - v(x1.sb)))
 let a3 = vecmax(abs(v(x1.sb) - vz))
 echo Mi1n: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(smp) - v(vdd)))
-let a2 = vecmax(abs(v(smp) - v(x1.sb)))
+let a1 = vecmax(abs(v(x1.smpf) - v(vdd)))
+let a2 = vecmax(abs(v(x1.smpf) - v(x1.sb)))
 let a3 = vecmax(abs(v(x1.sb) - v(vdd)))
 echo Mi1p: vgs $&a1 vgd $&a2 vds $&a3
 let a1 = vecmax(abs(v(x1.sb) - vz))
@@ -225,18 +196,6 @@ let a1 = vecmax(abs(v(x1.sp) - v(vdd)))
 let a2 = vecmax(abs(v(x1.sp) - v(x1.sbd)))
 let a3 = vecmax(abs(v(x1.sbd) - v(vdd)))
 echo Mi3p: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(x1.sp) - v(vdd)))
-let a2 = vecmax(abs(v(x1.sp) - v(x1.sbs)))
-let a3 = vecmax(abs(v(x1.sbs) - v(vdd)))
-echo Mi4p: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(x1.sp) - v(x1.m4)))
-let a2 = vecmax(abs(v(x1.sp) - v(x1.sbs)))
-let a3 = vecmax(abs(v(x1.sbs) - v(x1.m4)))
-echo Mi4n: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(vdd) - vz))
-let a2 = vecmax(abs(v(vdd) - v(x1.m4)))
-let a3 = vecmax(abs(v(x1.m4) - vz))
-echo Mi4r: vgs $&a1 vgd $&a2 vds $&a3
 let a1 = vecmax(abs(v(x1.g) - v(in)))
 let a2 = vecmax(abs(v(x1.g) - v(out)))
 let a3 = vecmax(abs(v(out) - v(in)))
@@ -261,10 +220,10 @@ let a1 = vecmax(abs(v(x1.g) - v(in)))
 let a2 = vecmax(abs(v(x1.g) - v(x1.cb)))
 let a3 = vecmax(abs(v(x1.cb) - v(in)))
 echo MNin: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(x1.g) - v(x1.ct)))
-let a2 = vecmax(abs(v(x1.g) - v(x1.n)))
-let a3 = vecmax(abs(v(x1.n) - v(x1.ct)))
-echo MPz: vgs $&a1 vgd $&a2 vds $&a3
+let a1 = vecmax(abs(v(x1.sp) - v(vdd)))
+let a2 = vecmax(abs(v(x1.sp) - v(x1.n)))
+let a3 = vecmax(abs(v(x1.n) - v(vdd)))
+echo MPn: vgs $&a1 vgd $&a2 vds $&a3
 let a1 = vecmax(abs(v(x1.sp) - v(x1.cb)))
 let a2 = vecmax(abs(v(x1.sp) - v(x1.n)))
 let a3 = vecmax(abs(v(x1.n) - v(x1.cb)))
@@ -273,18 +232,10 @@ let a1 = vecmax(abs(v(x1.g) - v(x1.cb)))
 let a2 = vecmax(abs(v(x1.g) - v(x1.n)))
 let a3 = vecmax(abs(v(x1.n) - v(x1.cb)))
 echo MNzb: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(vdd) - v(x1.x)))
-let a2 = vecmax(abs(v(vdd) - v(x1.g)))
-let a3 = vecmax(abs(v(x1.g) - v(x1.x)))
-echo MNg1: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(x1.sb) - vz))
-let a2 = vecmax(abs(v(x1.sb) - v(x1.x)))
-let a3 = vecmax(abs(v(x1.x) - vz))
-echo MNg2: vgs $&a1 vgd $&a2 vds $&a3
-let a1 = vecmax(abs(v(x1.sb) - v(vdd)))
-let a2 = vecmax(abs(v(x1.sb) - v(x1.x)))
-let a3 = vecmax(abs(v(x1.x) - v(vdd)))
-echo MPx: vgs $&a1 vgd $&a2 vds $&a3
+let a1 = vecmax(abs(v(x1.n) - v(x1.cb)))
+let a2 = vecmax(abs(v(x1.n) - v(x1.g)))
+let a3 = vecmax(abs(v(x1.g) - v(x1.cb)))
+echo MNd: vgs $&a1 vgd $&a2 vds $&a3
 * hold droop over 25 clocks, IN at 0 V and at 1.2 V, top plate near 0.6 V
 meas tran vh0a find v(out) at=7300n
 meas tran vh0b find v(out) at=9400n

@@ -3,65 +3,69 @@
 * SMP = 1: track.  The boot capacitor Cb (charged to VDD) is put between the input side (bottom,
 *          node cb) and the gate of the main switch (top, node ct, via MPg).  Cx, from g to cb,
 *          is discharged in hold (g = cb = VSS) and shares Cb's charge in track, so
-*          Vgs = VDD x Cb/(Cb + Cx + gate parasitics), about 0.84 VDD, for any input: the gate
-*          rises to IN + 0.84 VDD, 0.3 V below the 1.98 V stress limit at ff_hot.
-* SMP = 0: hold, and power-down.  The gate g is held at VSS by the cascode MNg1/MNg2; the boot
-*          capacitor is recharged to VDD (MPc from VDD to ct, MN3/MN3s from cb to VSS).  Static:
-*          only leakage flows.
+*          Vgs = VDD x Cb/(Cb + Cx + gate parasitics), about 0.8 VDD, for any input.
+* SMP = 0: hold, and power-down.  n = VDD (MPn): MPg is off and MNd ties g to cb, which MN3 holds
+*          at VSS; Cb is recharged to VDD through MPc.  Static: only leakage flows.
+* Turn-off (end of tracking).  The gate is never pulled to VSS on its own: that dragged ct through
+* MPg, and with it cb through Cb, to 0.42 V below VSS (design note *bootstrap: device stress at
+* ff_hot, the bottom plate and the edges*).  Instead MN3 grounds cb and, on the same edge, MPn
+* lifts n, which turns MPg off and MNd on: g, ct and cb only discharge into cb and through MN3, so
+* none of them is pushed below VSS.
 * Soft start.  At the start of tracking the top plate (OUT) holds the previous sample, anywhere in
 * 0..1.2 V, and IN can be at the other end.  g first rises to the boost alone (cb held at VSS by
-* MN3s), so the switch turns on with Vgd <= boost and OUT follows IN up to about g - Vth; MN3s
-* lets go about 2 ns later (sbs falls slowly through MI4r), and cb then climbs to IN through the
-* weak MNin (tau a few ns, against 1.5 ns for OUT), so g - OUT stays within boost + 0.1 V.
-* Order at the end of tracking: g falls first (MNg2 on sb); cb is grounded two inverters later
-* (MN3 on sbd), after g has passed below IN + Vth, so the input is not loaded while the switch
-* still conducts.
-* Boot capacitor: cap_mim_m3_1 12 x 12 um (12.15 um effective, about 0.3 pF), top plate (c0) on ct,
-* where the boost needs the lower parasitic, bottom (c1) on cb, which the input drives.  MiM rather
-* than a MOS capacitor: its value holds at any bias, and ct, 3 V above the substrate, meets no
-* thin oxide to the bulk.  Cx is MiM too, so the ratio holds over the cap corners.
-* Main switch: nfet_01v8 5/0.15: about 300 ohm at IN = 1.2 V, ss_cold, with the 0.84 VDD boost
-* (tau = 400 ohm x 5.2 pF against 167 ns of tracking); small for its channel charge.
-* PMOS on ct share an n-well tied to ct (the highest node), so no junction forward-biases.
-* PMOS use L >= 0.25 um where they stand off VDD in hold: a 0.15 um pfet_01v8 leaks about 50 nA/um
-* at ff_hot.
+* MN3s, whose gate sbs decays through Rs into Cs, tau 4.4 to 6.9 ns), so the switch turns on with
+* Vgd <= boost and OUT follows IN; then cb climbs to IN through the weak MNin (tau a few ns), so
+* g - OUT stays within the boost.
+* Edges.  At ff_hot VDD (1.98 V) is the stress limit itself, so a node that rings past its rail
+* overstresses the device across it.  The ring is the Miller kick of each driver's own gate edge
+* (about slew x Cgd x Ron of the holding device), so the SMP edge is filtered (Rf, Cf) and each
+* logic node is loaded or its driver kept small, and the PMOS that hold nodes at VDD have
+* L = 0.15 um (a lone inverter on a 1 ns edge at ff_hot: 5.8 mV past VDD, against 14 mV at 0.25 um).
+* Boot capacitor: cap_mim_m3_1 12 x 12 um (about 0.3 pF), top plate (c0) on ct, where the boost
+* needs the lower parasitic, bottom (c1) on cb, which the input drives.  MiM rather than a MOS
+* capacitor: its value holds at any bias, and ct, 3 V above the substrate, meets no thin oxide to
+* the bulk.  Cx is MiM too, so the ratio holds over the cap corners.
+* Main switch: nfet_01v8 5/0.15: about 300 ohm at IN = 1.2 V, ss_cold (tau = 400 ohm x 5.2 pF
+* against 167 ns of tracking); small for its channel charge.
+* PMOS on ct share an n-well tied to ct, the highest node in track; early in hold, while MPc
+* recharges it, ct sits up to 0.4 V below VDD (ff_hot), under a diode drop at MPc's source.
+* PMOS that stand off a boosted node use L = 0.25 um for leakage; the logic PMOS use 0.15 um.
 
 .subckt bulrush_bootstrap IN OUT SMP VDD VSS
-* SMP buffers (the sequencer's bridge sees only XMi1's gates)
-XMi1n sb SMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: less Miller kick from the 1 ns SMP edge into sb
-XMi1p sb SMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility; L 0.25 for leakage
-XMi2n sp sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives MNza, XMi3, XMi4; holds sp against MNza's kick
-XMi2p sp sb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2x for hole mobility
-XMi3n sbd sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sb delayed two stages: grounds cb after g is low
-XMi3p sbd sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
-* slow-falling copy of sbd: keeps cb at VSS about 2 ns into tracking (soft start)
-XMi4p sbs sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast rise at the end of tracking
-XMi4n sbs sp m4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ short switch: small Miller kick from sp into sbs
-XMi4r m4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, about 30 kohm: with XCs a fall of about 2 ns at ff_hot
-XCs sbs VSS sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ about 30 fF: sets the fall with MI4r
+* SMP filter: slows the sequencer's 1 ns edge, so the first inverter's output does not ring
+XRf SMP smpf VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm
+XCf smpf VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: smpf edge 2.6 ns (10-90 %, tt)
+* SMP buffers: sb = not SMP, sp = SMP, sbd = not SMP
+XMi1n sb smpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: small Miller kick into sb
+XMi1p sb smpf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
+XMi2n sp sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with Csp: sp's edges 0.7 to 0.9 ns at tt
+XMi2p sp sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
+XCsp sp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF: slows sp, whose edge kicks n and sbd
+XMi3n sbd sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sbd on the same stage as n: cb and g let go together
+XMi3p sbd sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
+* soft-start delay: sbs follows sb through Rs into Cs (no MOSFET drives it, so it cannot ring)
+XRs sb sbs VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 75 kohm
+XCs sbs VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF: tau 5.6 ns at tt; MN3s holds cb while g rises
 
 * main switch
-XMs OUT g IN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ Ron about 300 ohm at ss_cold; small for charge injection
+XMs OUT g IN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ Ron about 300 ohm at ss_cold; small for charge injection
 
 * boot capacitor, top plate on ct; ratio capacitor, top plate on g
-XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: about 6x Cx + gate parasitics
-XCx g cb sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: with about 16 fF of parasitics, boost = 0.82..0.85 VDD
+XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: about 4x Cx + gate parasitics
+XCx g cb sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: with the gate parasitics, boost = 0.80..0.81 VDD
 
 * recharge in hold
 XMPc ct g VDD ct sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on while g = 0; 800 ns to recharge, so small
-XMN3 cb sbd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounds cb at the end of tracking against the drag of ct and g (about 1 mA)
-XMN3s cb sbs VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds cb while g takes its first charge; lets go late
+XMN3 cb sbd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounds cb at the end of tracking; g follows through MNd, ct through Cb
+XMN3s cb sbs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds cb while g takes its charge (Cgate x dg/dt), lets go with sbs
 
 * boot capacitor onto the gate in track
-XMPg g n ct ct sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ charges g and Cx to the boost in about 1 ns; L 0.25: stands off VDD in hold
+XMPg g n ct ct sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ g to 90 % of the boost in 1.1 ns (2.2 at ss_cold), while MN3s still holds cb; L 0.25: stands off VDD in hold
 XMNin cb g IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak (about 30 kohm): cb, and with it g, climbs to IN in a few ns (soft start)
-* gate n of MPg: ct in hold (MPz), cb in track (MNzb, started by MNza)
-XMPz n g ct ct sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: MNza wins the start of tracking
-XMNza n sp cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts tracking: pulls n down against MPz (0.42/0.5)
-XMNzb n g cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds n at cb once g is high (full Vgs = boost)
-
-* gate pull-down in hold; MNg1 keeps Vds of MNg2 under VDD when g is boosted
-XMNg1 g VDD x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, gate at VDD; 2x MNg2 so x does not run ahead of g (Vds of MNg1 at ss_cold)
-XMNg2 x sb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends tracking: g from 2.9 V to 0 in about 0.4 ns
-XMPx x sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds x at VDD in track against the coupling of g's rise
+* gate n of MPg: VDD in hold (MPn), cb in track (MNza starts, MNzb holds)
+XMPn n sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends tracking: n up in 0.24 ns at tt, against MNzb
+XMNza n sp cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts tracking: n to cb, MPg on, MNd off
+XMNzb n g cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps n at cb once g is high; long, so MPn wins at the end of tracking
+* gate discharge into the bottom plate
+XMNd g n cb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = boost when n rises: g down in 0.34 ns at tt; ties g to cb in hold
 .ends bulrush_bootstrap

@@ -20,3 +20,5 @@ Result at ff_hot: Vgd of the main switch 1.72 V (was 2.61 V); Ron at ss_cold 258
 **Left.** The bottom plate is dragged to about -60 mV at the end of tracking (g's fast fall pulls
 ct through MPg, and ct pulls cb), which puts MN3's Vgd at 2.05 V; and the rail-to-rail nodes still
 overshoot their rails by 2 to 60 mV at ff_hot, where VDD is the limit itself.
+
+Followed up in design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*.

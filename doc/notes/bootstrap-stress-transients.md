@@ -21,3 +21,5 @@ no dip of cb below VSS at the start of tracking); the boost PMOS is 0.84/0.25, s
 for the first nanoseconds while the top plate follows the input (the channel is on and carries OUT
 to IN in about 2 ns). The rail-to-rail nodes at ff_hot (VDD = 1.98 V, the limit itself) overshoot
 their rails by some tens of mV on the 1 ns SMP edges.
+
+Followed up in design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*.
