@@ -1,5 +1,13 @@
 * bulrush_bootstrap: bootstrapped NMOS sampling switch, one a side of bulrush-adc
 *
+* Ports  IN   : the input, 0..VREF, from the bench's source behind 100 ohm
+*        OUT  : the array's top plate (TOPP or TOPN), held in hold and power-down
+*        SMP  : 1 = track, 0 = hold (the sequencer, 0/VDD, 1 ns edges); 0 in power-down
+*        VDD VSS
+* Nodes  g    : main switch gate, boosted to about IN + 0.8 VDD in track, at cb (VSS) in hold
+*        ct cb: boot capacitor's top and bottom plates; n: gate of MPg (VDD in hold, cb in track)
+*        smpf : filtered SMP; sb sp sbd: SMP buffers; sbs: soft-start delay (RC copy of sb)
+*
 * SMP = 1: track.  The boot capacitor Cb (charged to VDD) is put between the input side (bottom,
 *          node cb) and the gate of the main switch (top, node ct, via MPg).  Cx, from g to cb,
 *          is discharged in hold (g = cb = VSS) and shares Cb's charge in track, so
@@ -32,10 +40,10 @@
 * PMOS that stand off a boosted node use L = 0.25 um for leakage; the logic PMOS use 0.15 um.
 
 .subckt bulrush_bootstrap IN OUT SMP VDD VSS
-* SMP filter: slows the sequencer's 1 ns edge, so the first inverter's output does not ring
+* SMP FILTER: slows the sequencer's 1 ns edge, so the first inverter's output does not ring
 XRf SMP smpf VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm
 XCf smpf VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: smpf edge 2.6 ns (10-90 %, tt)
-* SMP buffers: sb = not SMP, sp = SMP, sbd = not SMP
+* SMP BUFFERS: sb = not SMP, sp = SMP, sbd = not SMP
 XMi1n sb smpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: small Miller kick into sb
 XMi1p sb smpf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
 XMi2n sp sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with Csp: sp's edges 0.7 to 0.9 ns at tt
@@ -43,29 +51,29 @@ XMi2p sp sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XCsp sp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF: slows sp, whose edge kicks n and sbd
 XMi3n sbd sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sbd on the same stage as n: cb and g let go together
 XMi3p sbd sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
-* soft-start delay: sbs follows sb through Rs into Cs (no MOSFET drives it, so it cannot ring)
+* SOFT-START DELAY: sbs follows sb through Rs into Cs (no MOSFET drives it, so it cannot ring)
 XRs sb sbs VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 75 kohm
 XCs sbs VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF: tau 5.6 ns at tt; MN3s holds cb while g rises
 
-* main switch
+* MAIN SWITCH
 XMs OUT g IN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ Ron about 300 ohm at ss_cold; small for charge injection
 
-* boot capacitor, top plate on ct; ratio capacitor, top plate on g
+* BOOT CAPACITOR, top plate on ct; ratio capacitor, top plate on g
 XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: about 4x Cx + gate parasitics
 XCx g cb sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: with the gate parasitics, boost = 0.80..0.81 VDD
 
-* recharge in hold
+* RECHARGE IN HOLD
 XMPc ct g VDD ct sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on while g = 0; 800 ns to recharge, so small
 XMN3 cb sbd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounds cb at the end of tracking; g follows through MNd, ct through Cb
 XMN3s cb sbs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds cb while g takes its charge (Cgate x dg/dt), lets go with sbs
 
-* boot capacitor onto the gate in track
+* BOOT CAPACITOR ONTO THE GATE IN TRACK
 XMPg g n ct ct sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ g to 90 % of the boost in 1.1 ns (2.2 at ss_cold), while MN3s still holds cb; L 0.25: stands off VDD in hold
 XMNin cb g IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak (about 30 kohm): cb, and with it g, climbs to IN in a few ns (soft start)
-* gate n of MPg: VDD in hold (MPn), cb in track (MNza starts, MNzb holds)
+* GATE n OF MPg: VDD in hold (MPn), cb in track (MNza starts, MNzb holds)
 XMPn n sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends tracking: n up in 0.24 ns at tt, against MNzb
 XMNza n sp cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts tracking: n to cb, MPg on, MNd off
 XMNzb n g cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps n at cb once g is high; long, so MPn wins at the end of tracking
-* gate discharge into the bottom plate
+* GATE DISCHARGE INTO THE BOTTOM PLATE
 XMNd g n cb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = boost when n rises: g down in 0.34 ns at tt; ties g to cb in hold
 .ends bulrush_bootstrap
