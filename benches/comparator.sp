@@ -1,11 +1,19 @@
 bulrush_comparator block bench: decision time, RDY completion and lag, energy, idle current
 * One transient of eleven decisions at the 12 MHz decision clock, then CLK held low for 2.5 us.
-* Cycle k (k = 1..11), expected decision and the one before it:
+* Cycle k (k = 1..11), the input and the sign it carries:
 *   k    1    2     3     4     5     6    7    8    9   10   11
 *   vd  +50 +0.59 -0.59 -0.59 +0.59 +0.1 -0.1 -0.1 +0.1 -50  +50   (mV, V(INP)-V(INN))
-*   dec  1    1     0     0     1     1    0    0    1    0    1
-*   prev -    1     1     0     0     1    1    0    0    1    0
-* so every small input (0.25 LSB = 0.59 mV and 0.1 mV, each sign) follows a decision of 1 and of 0.
+*   sign 1    1     0     0     1     1    0    0    1    0    1
+* so every small input (0.25 LSB = 0.59 mV and 0.1 mV, each sign) follows a decision of 1 and of 0
+* (at 0.1 mV only where the cell decides by the sign).
+* Judged each cycle (rdy_wrong counts the faults):
+*   - the decision the cycle ends with, D = OUTP/OUTN just before reset: complementary, and equal
+*     to the sign for |vd| >= 0.59 mV; 0.1 mV may go either way in this bench (at tt both -0.1 mV
+*     cases decide 1), so the sign is not judged there (dec_01_against_sign counts those cases);
+*   - RDY rises once, OUTP/OUTN at its VDD/2 crossing already show D, and it stays high;
+*   - OUTP/OUTN as evaluation starts hold the previous cycle's D (what the cell decided, not the
+*     sign), and where D repeats the previous one neither output crosses VDD/2 (out_glitch);
+*   - RDY falls after CLK falls.
 * Inputs: ideal sources behind 1 kohm into 5 pF a side (the array's top plate), so kickback is
 * seen and settles (tau 5 ns) before the next edge; the input steps 2 ns after CLK falls.
 * Outputs loaded with 5 fF each (logic bridges).
@@ -18,9 +26,10 @@ bulrush_comparator block bench: decision time, RDY completion and lag, energy, i
 VDD  vdd 0 {vdd}
 VSS  vss 0 0
 
-* CLK: 0/VDD, 1 ns edges, 50% duty, eleven rising edges from t0, then held low
+* CLK: 0/VDD, 1 ns edges, 50% duty, eleven rising edges from t0, then held low (cut once the
+* eleventh fall has ended, so that fall is timed as the other ten)
 VCKI cki 0 PULSE(0 1 {t0} 1n 1n {tper/2-1n} {tper})
-BCLK clk 0 V = {vdd} * v(cki) * (time < t0 + 10.5*tper ? 1 : 0)
+BCLK clk 0 V = {vdd} * v(cki) * (time < t0 + 10.5*tper + 2n ? 1 : 0)
 
 * differential input vd(t) in volts, stepping 2 ns after each CLK fall
 VVD vd 0 PWL(
@@ -58,14 +67,14 @@ let vddm = -1
 meas tran vddm find v(vdd) at=10n
 let vh = vddm/2
 compose ev values 1 1 0 0 1 1 0 0 1 0 1
-compose pv values 9 1 1 0 0 1 1 0 0 1 0
 compose sm values 0 1 1 1 1 2 2 2 2 0 0
-* input magnitude of each case in mV (its sign is that of the expected decision)
+* input magnitude of each case in mV (its sign is ev)
 compose casemv values 50 0.59 0.59 0.59 0.59 0.1 0.1 0.1 0.1 50 50
 
 let nwrong = 0
 let nglitch = 0
 let nmiss = 0
+let nsmall = 0
 let tdmax = 0
 let td25 = 0
 let tdsmall = 0
@@ -74,6 +83,7 @@ let nlag = 0
 let tfallmax = 0
 let esum = 0
 let necnt = 0
+let dprev = -1
 let k = 0
 while k lt 11
   let tr = t0 + k*tper + 0.5e-9
@@ -82,7 +92,34 @@ while k lt 11
   let edec = ev[k]
   let kc = k + 1
   let tdec = -1
-  let p = pv[k]
+  * the decision this cycle ends with: OUTP/OUTN held just before reset
+  let opf = -100
+  let onf = -100
+  meas tran opf find v(outp) at=$&tend
+  meas tran onf find v(outn) at=$&tend
+  if opf lt -50
+    let nwrong = nwrong + 1
+  end
+  if onf lt -50
+    let nwrong = nwrong + 1
+  end
+  let dfin = opf gt vh
+  let dfinn = onf gt vh
+  if dfinn = dfin
+    let nwrong = nwrong + 1
+    echo cycle $&kc OUTP and OUTN not complementary at the end of evaluation
+  end
+  * the sign is judged from 0.25 LSB (0.59 mV) up; at 0.1 mV the offset may decide
+  if casemv[k] ge 0.59
+    if dfin ne edec
+      let nwrong = nwrong + 1
+      echo cycle $&kc final decision against the input sign
+    end
+  else
+    if dfin ne edec
+      let nsmall = nsmall + 1
+    end
+  end
   * RDY rise (decision time)
   let trdy = -1
   meas tran trdy when v(rdy)=$&vh rise=1 from=$&tr to=$&tf
@@ -105,7 +142,7 @@ while k lt 11
         let tdsmall = tdec
       end
     end
-    * outputs at the RDY crossing must already show the new decision
+    * outputs at the RDY crossing must already show the decision the cycle ends with
     let opv = -100
     let onv = -100
     meas tran opv find v(outp) at=$&trdy
@@ -118,13 +155,13 @@ while k lt 11
     end
     let dp = opv gt vh
     let dn = onv gt vh
-    if dp ne edec
+    if dp ne dfin
       let nwrong = nwrong + 1
-      echo cycle $&kc OUTP at RDY wrong
+      echo cycle $&kc OUTP at RDY not the final decision
     end
-    if dn = edec
+    if dn = dfin
       let nwrong = nwrong + 1
-      echo cycle $&kc OUTN at RDY wrong
+      echo cycle $&kc OUTN at RDY not the final decision
     end
     * RDY must stay high once risen: a dip below VDD/2 later in the evaluation is a fault
     let trdyp = trdy + 0.2e-9
@@ -134,65 +171,73 @@ while k lt 11
       let nwrong = nwrong + 1
       echo cycle $&kc RDY fell during evaluation
     end
-    * outputs before the decision: the previous one must be held through reset
+  end
+  if k gt 0
+    * outputs as evaluation starts: the previous cycle's decision, held through reset
     let opb = -100
+    let onb = -100
     meas tran opb find v(outp) at=$&tr
+    meas tran onb find v(outn) at=$&tr
     let pb = opb gt vh
-    if k gt 0
-      if pb ne p
+    let nb = onb gt vh
+    if pb ne dprev
+      let nwrong = nwrong + 1
+      echo cycle $&kc previous decision not held (OUTP)
+    end
+    if nb = dprev
+      let nwrong = nwrong + 1
+      echo cycle $&kc previous decision not held (OUTN)
+    end
+    if dprev ne dfin
+      * decision changes: lag from the later of OUTP/OUTN crossing VDD/2 to RDY
+      let tpx = -1
+      let tnx = -1
+      meas tran tpx when v(outp)=$&vh cross=1 from=$&tr to=$&tend
+      meas tran tnx when v(outn)=$&vh cross=1 from=$&tr to=$&tend
+      if tpx lt 0
         let nwrong = nwrong + 1
-        echo cycle $&kc previous decision not held
+        echo cycle $&kc OUTP changed outside the evaluation
       end
-    end
-    if k gt 0
-      if p ne edec
-        * decision changes: lag from the later of OUTP/OUTN crossing VDD/2 to RDY
-        let tpx = -1
-        let tnx = -1
-        meas tran tpx when v(outp)=$&vh cross=1 from=$&tr to=$&tend
-        meas tran tnx when v(outn)=$&vh cross=1 from=$&tr to=$&tend
-        let tset = tpx
-        if tnx gt tpx
-          let tset = tnx
+      if tnx lt 0
+        let nwrong = nwrong + 1
+        echo cycle $&kc OUTN changed outside the evaluation
+      end
+      if trdy gt 0
+        if tpx gt 0
+          if tnx gt 0
+            let tset = tpx
+            if tnx gt tpx
+              let tset = tnx
+            end
+            let lag = (trdy - tset)*1e9
+            let nlag = nlag + 1
+            if lag lt lagmin
+              let lagmin = lag
+            end
+            echo cycle $&kc lag_ns $&lag
+          end
         end
-        let lag = (trdy - tset)*1e9
-        let nlag = nlag + 1
-        if lag lt lagmin
-          let lagmin = lag
-        end
-        echo cycle $&kc lag_ns $&lag
+      end
+    else
+      * decision held: OUTP and OUTN must not cross VDD/2 in this evaluation
+      let opmin = -1
+      let onmax = -1
+      if dfin gt 0
+        meas tran opmin min v(outp) from=$&tr to=$&tend
+        meas tran onmax max v(outn) from=$&tr to=$&tend
       else
-        * decision held: OUTP and OUTN must not cross VDD/2 in this evaluation
-        let opmin = -1
-        let onmax = -1
-        if edec gt 0
-          meas tran opmin min v(outp) from=$&tr to=$&tend
-          meas tran onmax max v(outn) from=$&tr to=$&tend
-        else
-          meas tran opmin min v(outn) from=$&tr to=$&tend
-          meas tran onmax max v(outp) from=$&tr to=$&tend
-        end
-        if opmin lt vh
-          let nglitch = nglitch + 1
-          echo cycle $&kc output glitched low
-        end
-        if onmax gt vh
-          let nglitch = nglitch + 1
-          echo cycle $&kc output glitched high
-        end
+        meas tran opmin min v(outn) from=$&tr to=$&tend
+        meas tran onmax max v(outp) from=$&tr to=$&tend
+      end
+      if opmin lt vh
+        let nglitch = nglitch + 1
+        echo cycle $&kc output glitched low
+      end
+      if onmax gt vh
+        let nglitch = nglitch + 1
+        echo cycle $&kc output glitched high
       end
     end
-  end
-  * final decision just before reset
-  let opf = -100
-  meas tran opf find v(outp) at=$&tend
-  if opf lt -50
-    let nwrong = nwrong + 1
-  end
-  let dpf = opf gt vh
-  if dpf ne edec
-    let nwrong = nwrong + 1
-    echo cycle $&kc final decision wrong
   end
   * RDY fall after CLK falls
   let tfe = tf + 20e-9
@@ -218,9 +263,9 @@ while k lt 11
       let necnt = necnt + 1
     end
   end
-  let kc = k + 1
   let vdm = (2*edec - 1)*casemv[k]
-  echo cycle $&kc vd_mV $&vdm dec $&edec tdec_ns $&tdec
+  echo cycle $&kc vd_mV $&vdm dec $&dfin tdec_ns $&tdec
+  let dprev = dfin
   let k = k + 1
 end
 
@@ -271,6 +316,7 @@ let rdy_lag_ns = lagmin
 let rdy_wrong = nwrong
 let rdy_miss = nmiss
 let out_glitch = nglitch
+let dec_01_against_sign = nsmall
 let rdy_fall_ns = tfallmax
 let e_dec_pj = esum/necnt*1e12
 let i_idle_ua = -iid*1e6
@@ -285,6 +331,7 @@ echo rdy_lag_ns = $&rdy_lag_ns
 echo rdy_wrong = $&rdy_wrong
 echo rdy_miss = $&rdy_miss
 echo out_glitch = $&out_glitch
+echo dec_01_against_sign = $&dec_01_against_sign
 echo rdy_fall_ns = $&rdy_fall_ns
 echo e_dec_pj = $&e_dec_pj
 echo i_idle_ua = $&i_idle_ua

@@ -43,7 +43,13 @@ x4 p4 n4 o4 q4 clk 0 hi vref_s vcm_s vdd kick_case
 + v(p3)={vcm+0.00015} v(n3)={vcm-0.00015} v(o3)=0 v(q3)={vdd}
 + v(p4)={vcm-0.00015} v(n4)={vcm+0.00015} v(o4)={vdd} v(q4)=0
 
-.tran 0.1n 50n
+* Numerics: the residues (+-0.3 mV on floating top plates) are of the size of the default
+* tolerances' error (reltol 1e-3 of 0.6 V, and a 1 ns step ceiling over 50 ns): on the drawn
+* array at ff_hot the default settings turned all four decisions over, and a bisected threshold
+* moved by 0.56 mV between the two settings (design note *Crossings of the comparator, switches
+* and kickback benches*). Hence reltol 1e-4 and a 20 ps step ceiling.
+.options reltol=1e-4
+.tran 0.1n 50n 0 20p
 .control
 set num_threads=1
 save all
