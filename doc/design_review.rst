@@ -53,14 +53,19 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - serious
      - The testmode bench also finds the cap-9-alone state against the normal 767 -> 768
        transition.
-     - testmode bench (cap9_err_lsb beside carry_err_lsb). The planted array fault is pending.
+     - testmode bench (cap9_err_lsb beside carry_err_lsb). No planted fault removes array
+       units (fault_circuit is a sampling-switch size slip, fault_layout a bus short caught by
+       LVS).
    * - R6
      - "No terminal pair above 1.98 V" cannot hold for a boosted gate.
      - minor
      - Vgs, Vgd and Vds of every device within 1.98 V.
      - bootstrap bench at every corner (rows boot_vgs, boot_vgd, boot_vds), with full-scale
-       steps from the previous sample. Met at tt and ss_cold; missed at ff_hot by 13 to 74 mV
-       (pending).
+       steps from the previous sample, at 0.05 ns steps. Met at tt and ss_cold; at ff_hot
+       1.990 V after three recorded attempts (first cut up to 2.054 V): every switching node
+       is kicked past its rail by its driver's edge, and at ff_hot VDD is the limit itself
+       (pending, design note *bootstrap: device stress at ff_hot, the bottom plate and the
+       edges*).
    * - R7
      - The reset window was over-allocated (35 ns left 1.7 ns for bridges and drivers).
      - minor
@@ -89,18 +94,21 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        every row, energy agreement included (error 12.5 to 14.3 % against 15 %).
      - serious
      - The power bench checks that each reset plate reaches VCM before the next plate leaves it.
-     - power bench: reset_lead_ns (row early_reset_order, at least 5 ns; 36 ns at tt), the
-       script's tests
-       ``Power.test_late_reset_is_caught``; pending: the logic bench's check of the same order.
+     - power bench at every corner: reset_lead_ns (row early_reset_order, at least 5 ns), the
+       script's tests ``Power.test_late_reset_is_caught`` and
+       ``Power.test_kick_away_from_the_move_is_no_move`` (design note *Early-reset order at
+       ss_cold: a neighbour's kick read as a move*); pending: the logic bench's check of the
+       same order.
    * - C3
      - With RDY = X·OUTP + Y·OUTN, X and Y rise together at the start of a decision; X passing
        the threshold while the latch still holds OUTP = 1 raises RDY on the old decision.
      - serious
      - RDY = X·/Y·OUTP + Y·/X·OUTN with skewed thresholds: the losing node must be low too.
      - comparator bench: inputs of +-0.1 and +-0.59 mV after each previous decision, at every
-       corner (row cmp_rdy_completion). Met at ss_cold and ff_hot; at tt the +-0.1 mV cases are
-       decided on the pair's 0.1 mV systematic offset and counted, so the row stands on the
-       pending list.
+       corner (row cmp_rdy_completion), each cycle's RDY judged against the decision that the
+       cycle ends with and the held state against the cell's previous decision; a copy of the
+       cell with RDY = X + Y ahead of the latch gave rdy_wrong = 14 (design note *Comparator
+       bench: RDY completion judged against the input's sign*).
    * - K1
      - Found in the first whole-converter run, not by the reviews: the comparator's common-mode
        kick at the start of each decision returns through unequal P and N bottom-plate paths
@@ -109,7 +117,10 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - serious
      - The switch cell's ground path is the twin of its VREF path (on-resistance per cap, and a
        shared 50 ohm return resistor for the 50 ohm of the VREF source).
-     - kickback bench at every corner (row kick_decisions, kick_wrong = 0); linearity bench.
+     - kickback bench at every corner (row kick_decisions, kick_wrong = 0), at reltol 1e-4
+       and 20 ps steps since the drawn array (the default tolerances turned all four
+       decisions at ff_hot); the crossings of the switches (design note *Crossings of the
+       comparator, switches and kickback benches*); linearity bench.
    * - F1
      - Found in the reading of the sequencer for the array step: code and EOC loaded at r13
        only when the next edge still ran conversions. A host that holds PD low for exactly the
@@ -122,3 +133,14 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        fails without that conversion's EOC); the logic smoke benches (Icarus: PD and TM high at
        r13; d_cosim deck: conversions 22 and 23). Both failed on the sequencer before the fix
        (2 failures each).
+   * - A1
+     - Found on the extracted array: the drawn array's top-plate load (227 fF besides the
+       units, 78 fF of it to the other top plate) attenuates every DAC step by 5.5 %, which
+       moved the test-mode bench's 767 -> 768 searches off their +-16 LSB window with the
+       comparator's offset.
+     - minor
+     - The tester searches +-32 LSB. The gain error itself costs no row (linearity is judged
+       against an endpoint fit).
+     - testmode bench at every corner and its five samples; design notes *Test-mode bench:
+       searches that ran off their window on the extracted array* and *The drawn capacitor
+       array*.

@@ -5,8 +5,8 @@
 // samples on rising edges) and is timed by clock count.
 //
 //   rst_n low to falling edge 2, then two normal conversions discarded.
-//   Phase 1, V_N:  sel = 0, bisect the 511 -> 512 code transition on words -256..+256
-//                  (+-16 LSB), 9 steps to hi - lo = 1, one conversion a step: the word is
+//   Phase 1, V_N:  sel = 0, bisect the 511 -> 512 code transition on words -512..+512
+//                  (+-32 LSB), 10 steps to hi - lo = 1, one conversion a step: the word is
 //                  set at the falling edge of clock 1 (the first one with eoc high) and the
 //                  code read at the next eoc; code >= 512 -> hi = mid, else lo = mid.
 //   Phase 2:       sel = 1, the same on 767 -> 768 (code >= 768).
@@ -15,15 +15,18 @@
 //                  (word set in t1, sdo read in t5; sdo = 1 -> hi = mid).
 //   Phase 4:       shift cap 9 alone at +1 (others 00), bisect with sel = 1.
 //   End of each phase: word = lo (sel as in the phase), rep high for one clock one clock
-//   later; fail rises and stays high if lo = -256 or hi = +256 at the end.
+//   later; fail rises and stays high if lo = -512 or hi = +512 at the end.
+// The window is +-32 LSB: the 767 -> 768 transitions (sel = 1) lie below VREF/2 by the
+// converter's gain error (the top plates' own load attenuates every DAC step: 5.5 % on the
+// extracted array, 13 LSB there) plus the comparator's offset (5.4 mV, 2.3 LSB, sigma).
 //   After phase 4: pd = 1, tm = 0, fin = 1 for good.
 // A missing eoc (none 12 clocks after the last step) raises fail and takes the step anyway,
 // so the length is fixed: with falling edges counted from 1 at the first after t = 0,
-//   rst_n rises at fall 2; phase 1 steps at falls 27 + 12i (i = 0..8), word = lo at 135,
-//   rep 136; phase 2 steps 147..243, word = lo at 255, rep 256; shift 257..276, frames from
-//   fall 278, word = lo at 322, rep 323; shift 324..343, frames from 345, word = lo at 389,
-//   rep 390; fin rises at falling edge 391 (390.5 clocks after t = 0 for a clock whose first
-//   rising edge is at T/2; the run needs 391 clocks, 32.6 us at 12 MHz).
+//   rst_n rises at fall 2; phase 1 steps at falls 27 + 12i (i = 0..9), word = lo at 147,
+//   rep 148; phase 2 steps 159..267, word = lo at 279, rep 280; shift 281..300, frames from
+//   fall 302, word = lo at 351, rep 352; shift 353..372, frames from 374, word = lo at 423,
+//   rep 424; fin rises at falling edge 425 (424.5 clocks after t = 0 for a clock whose first
+//   rising edge is at T/2; the run needs 425 clocks, 35.4 us at 12 MHz).
 module bulrush_tester (
     input  logic              clk,
     input  logic              sdo,
@@ -41,9 +44,9 @@ module bulrush_tester (
     output logic signed [11:0] word
 );
 
-  localparam logic signed [11:0] W_LO = -12'sd256;  // window -16 LSB
-  localparam logic signed [11:0] W_HI = 12'sd256;  // window +16 LSB
-  localparam int N_STEP = 9;  // 512 / 2^9 = 1 word = LSB/16
+  localparam logic signed [11:0] W_LO = -12'sd512;  // window -32 LSB
+  localparam logic signed [11:0] W_HI = 12'sd512;  // window +32 LSB
+  localparam int N_STEP = 10;  // 1024 / 2^10 = 1 word = LSB/16
   // States shifted in, first bit (cap 9 DP) at bit 19; per cap DP then DN.
   localparam logic [19:0] S_CARRY = 20'b10_01_01_01_01_01_01_01_01_01;  // cap 9 +1, 8..0 -1
   localparam logic [19:0] S_CAP9 = 20'b10_00_00_00_00_00_00_00_00_00;  // cap 9 alone +1

@@ -23,18 +23,21 @@ is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator
 | File | Block |
 |---|---|
 | `cir/bulrush_bootstrap.sp` | bootstrapped NMOS sampling switch, one a side |
-| `cir/bulrush_array.sp` | 2 x 512 cap_mim_m3_1 units, one instance each (typed by `scripts/gen_array.py`) |
+| `cir/bulrush_array.sp` | 2 x 512 cap_mim_m3_1 units, one instance each (typed by `scripts/gen_array.py`): the array's schematic, for LVS |
+| `layout/bulrush_array.tcl`, `mk/layout.mk` | the array drawn in Magic from the kit's MiM generator: common-centroid, a ring of dummies; `make layout` writes `build/layout/bulrush_array.gds` (never committed) |
 | `cir/bulrush_dacsw.sp` | twenty three-level bottom-plate switches (ground, VCM, VREF) with break-before-make drivers |
 | `cir/bulrush_comparator.sp` | PMOS-input StrongARM, SR latch, RDY completion signal |
 | `cir/bulrush_adc.sp` | top level: the four cells, the bridges and the sequencer's d_cosim instance |
 | `rtl/bulrush_seq.sv`, `rtl/bulrush_cosim.v` | sequencer (EMCS with early reset on RDY, code output, power-down, test mode) and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that turn their output into figures; `benches/tester/` the test-mode bench's tester |
-| `signoff/` | sign-off configuration, the locked limits, `pending` |
-| `doc/` | design review table, design notes |
+| `signoff/` | sign-off configurations (`bulrush.toml`, the converter, kind models, with the extracted array; `bulrush_array.toml`, the drawn array alone, kind analog), the locked limits, `pending` |
+| `tests/` | unit tests of the bench scripts, logic smoke benches, `cases/` (the project's test inputs), `faults/` (planted faults, deliberate test bugs applied to a copy by signoff) |
+| `doc/` | design review table, design notes, the layout's picture (`doc/bulrush_array.png`, made by `scripts/layout_png.py`) |
 
 ## Use
 
-    make            # builds the sequencer and the tester for d_cosim (Verilator), checks the array netlist
+    make            # builds the sequencer and the tester for d_cosim (Verilator), checks the array
+                    # netlist, draws the array (Magic: build/layout/bulrush_array.gds)
     make run        # converts four DC inputs at transistor level at tt: input, code, ideal code
     make test       # the test command: unit tests, logic smoke decks, then signoff run on each configuration
 
@@ -43,7 +46,8 @@ machine; it runs the benches at the corners tt, ss_cold and ff_hot, with fixed-s
 samples where matching matters, and holds each figure to the specification. Its last line is the
 verdict: **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that every failure stands on
 the pending list `signoff/pending`, which CI prints. Also used: ngspice 45 with XSPICE d_cosim,
-Verilator, Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.
+Verilator, Icarus Verilog, Magic, Netgen and KLayout (through signoff's DRC, LVS and
+extraction), the SKY130 kit under `$PDK_ROOT`, Python 3.
 
 ## Results
 
