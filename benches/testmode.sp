@@ -41,8 +41,8 @@ Bvd vd 0 V = (v(sel)>0.5 ? 0.5*{vref} : 0) + v(vword)*2*{vref}/1024/16
 Binp vinp_s 0 V = {vcm} + 0.5*v(vd)
 Binn vinn_s 0 V = {vcm} - 0.5*v(vd)
 
-* the tester finishes at falling edge 425 (benches/tester/bulrush_tester.sv); 2 clocks more
-.tran 1n {427*tclk}
+* the tester finishes at falling edge 408 (benches/tester/bulrush_tester.sv); 2 clocks more
+.tran 1n {410*tclk}
 .control
 set num_threads=1
 save v(vd) v(rep) v(fin) v(fail) v(xadc.topp) v(xadc.topn)
@@ -59,7 +59,7 @@ while k < 5
   let k = k + 1
 end
 let tc = 1/12e6
-let t = 426.5*tc
+let t = 409.5*tc
 meas tran fi find v(fin) at=$&t
 meas tran fl find v(fail) at=$&t
 echo "5 0 $&fi $&fl" >> tm_results.txt

@@ -62,8 +62,8 @@ logic-smoke: cosim tester
 	$(IVERILOG) -g2012 -I tests/logic_smoke -o $(LOGIC_SMOKE_DIR)/tester_tb.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb.vvp > $(LOGIC_SMOKE_DIR)/tester_tb.log 2>&1
-	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.VOS_LSB=40.0 -P tester_tb.EXP_FAIL=1 -P tester_tb.W1=511 \
-	  -P tester_tb.W2=511 -P tester_tb.W3=511 -P tester_tb.W4=511 \
+	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.VOS_LSB=40.0 -P tester_tb.EXP_FAIL=1 -P tester_tb.W1=255 \
+	  -P tester_tb.W2=511 -P tester_tb.W3=255 -P tester_tb.W4=511 \
 	  -o $(LOGIC_SMOKE_DIR)/tester_tb_fail.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb_fail.vvp > $(LOGIC_SMOKE_DIR)/tester_tb_fail.log 2>&1

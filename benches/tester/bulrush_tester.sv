@@ -5,28 +5,32 @@
 // samples on rising edges) and is timed by clock count.
 //
 //   rst_n low to falling edge 2, then two normal conversions discarded.
-//   Phase 1, V_N:  sel = 0, bisect the 511 -> 512 code transition on words -512..+512
-//                  (+-32 LSB), 10 steps to hi - lo = 1, one conversion a step: the word is
+//   Phase 1, V_N:  sel = 0, bisect the 511 -> 512 code transition on words -256..+256
+//                  (+-16 LSB), 9 steps to hi - lo = 1, one conversion a step: the word is
 //                  set at the falling edge of clock 1 (the first one with eoc high) and the
 //                  code read at the next eoc; code >= 512 -> hi = mid, else lo = mid.
-//   Phase 2:       sel = 1, the same on 767 -> 768 (code >= 768).
+//   Phase 2:       sel = 1, the same on 767 -> 768 (code >= 768), on words -512..+512
+//                  (+-32 LSB) in 10 steps.
 //   Phase 3, V_T:  tm = 1, sen = 1, shift the major-carry state (cap 9 +1, caps 8..0 -1), then
 //                  sen = 0 and bisect on the raw decision, sel = 0, one 5-clock frame a step
 //                  (word set in t1, sdo read in t5; sdo = 1 -> hi = mid).
-//   Phase 4:       shift cap 9 alone at +1 (others 00), bisect with sel = 1.
+//   Phase 4:       shift cap 9 alone at +1 (others 00), bisect with sel = 1 (+-32 LSB, 10
+//                  steps).
 //   End of each phase: word = lo (sel as in the phase), rep high for one clock one clock
-//   later; fail rises and stays high if lo = -512 or hi = +512 at the end.
-// The window is +-32 LSB: the 767 -> 768 transitions (sel = 1) lie below VREF/2 by the
-// converter's gain error (the top plates' own load attenuates every DAC step: 5.5 % on the
-// extracted array, 13 LSB there) plus the comparator's offset (5.4 mV, 2.3 LSB, sigma).
+//   later; fail rises and stays high if lo or hi ends on its window's edge.
+// Windows: phases 1 and 3 (sel = 0) search +-16 LSB about 0 V, where only the comparator's
+// offset (5.4 mV, 2.3 LSB, sigma) and the carry error move the transition. Phases 2 and 4
+// (sel = 1) search +-32 LSB: their transitions lie below VREF/2 by the converter's gain error
+// too (the top plates' own load attenuates every DAC step: 5.5 % on the extracted array, 13 LSB
+// there).
 //   After phase 4: pd = 1, tm = 0, fin = 1 for good.
 // A missing eoc (none 12 clocks after the last step) raises fail and takes the step anyway,
 // so the length is fixed: with falling edges counted from 1 at the first after t = 0,
-//   rst_n rises at fall 2; phase 1 steps at falls 27 + 12i (i = 0..9), word = lo at 147,
-//   rep 148; phase 2 steps 159..267, word = lo at 279, rep 280; shift 281..300, frames from
-//   fall 302, word = lo at 351, rep 352; shift 353..372, frames from 374, word = lo at 423,
-//   rep 424; fin rises at falling edge 425 (424.5 clocks after t = 0 for a clock whose first
-//   rising edge is at T/2; the run needs 425 clocks, 35.4 us at 12 MHz).
+//   rst_n rises at fall 2; phase 1 steps at falls 27 + 12i (i = 0..8), word = lo at 135,
+//   rep 136; phase 2 steps 147..255, word = lo at 267, rep 268; shift 269..288, frames from
+//   fall 290, word = lo at 334, rep 335; shift 336..355, frames from 357, word = lo at 406,
+//   rep 407; fin rises at falling edge 408 (407.5 clocks after t = 0 for a clock whose first
+//   rising edge is at T/2; the run needs 408 clocks, 34.0 us at 12 MHz).
 module bulrush_tester (
     input  logic              clk,
     input  logic              sdo,
@@ -44,9 +48,10 @@ module bulrush_tester (
     output logic signed [11:0] word
 );
 
-  localparam logic signed [11:0] W_LO = -12'sd512;  // window -32 LSB
-  localparam logic signed [11:0] W_HI = 12'sd512;  // window +32 LSB
-  localparam int N_STEP = 10;  // 1024 / 2^10 = 1 word = LSB/16
+  localparam logic signed [11:0] W_N = 12'sd256;  // half window, sel = 0: 16 LSB
+  localparam logic signed [11:0] W_W = 12'sd512;  // half window, sel = 1: 32 LSB
+  localparam logic [3:0] N_N = 4'd9;  // 512 / 2^9 = 1 word = LSB/16
+  localparam logic [3:0] N_W = 4'd10;  // 1024 / 2^10 = 1 word
   // States shifted in, first bit (cap 9 DP) at bit 19; per cap DP then DN.
   localparam logic [19:0] S_CARRY = 20'b10_01_01_01_01_01_01_01_01_01;  // cap 9 +1, 8..0 -1
   localparam logic [19:0] S_CAP9 = 20'b10_00_00_00_00_00_00_00_00_00;  // cap 9 alone +1
@@ -82,8 +87,8 @@ module bulrush_tester (
     nb    = 5'd0;
     fc    = 3'd0;
     ndisc = 1'b0;
-    lo    = W_LO;
-    hi    = W_HI;
+    lo    = -W_N;
+    hi    = W_N;
     rst_n = 1'b0;
     pd    = 1'b0;
     tm    = 1'b0;
@@ -100,6 +105,10 @@ module bulrush_tester (
   logic signed [11:0] mid, lo_n, hi_n, mid_n;
   logic               above;
   logic               step_now;  // a normal-mode step at this falling edge
+  logic signed [11:0] whalf;  // this phase's half window
+  logic        [ 3:0] nstep;  // and its number of steps
+  assign whalf    = (ph == 3'd2 || ph == 3'd4) ? W_W : W_N;
+  assign nstep    = (ph == 3'd2 || ph == 3'd4) ? N_W : N_N;
   assign mid      = (lo + hi) >>> 1;
   assign above    = (st == T_FRAME) ? sdo : (ph == 3'd2) ? (code >= 10'd768) : (code >= 10'd512);
   assign lo_n     = above ? lo : mid;
@@ -129,9 +138,9 @@ module bulrush_tester (
           end else begin  // start a normal-mode phase on this conversion
             ph   <= ph + 3'd1;
             sel  <= (ph == 3'd1);  // phase 2 on sel = 1
-            lo   <= W_LO;
-            hi   <= W_HI;
-            word <= (W_LO + W_HI) >>> 1;
+            lo   <= (ph == 3'd1) ? -W_W : -W_N;  // phase 2 wide, phase 1 narrow
+            hi   <= (ph == 3'd1) ? W_W : W_N;
+            word <= 12'sd0;
             step <= 4'd0;
             st   <= T_NBIS;
           end
@@ -144,9 +153,9 @@ module bulrush_tester (
           lo   <= lo_n;
           hi   <= hi_n;
           step <= step + 4'd1;
-          if (step == 4'(N_STEP - 1)) begin
+          if (step == nstep - 4'd1) begin
             word <= lo_n;
-            if (lo_n == W_LO || hi_n == W_HI) fail <= 1'b1;
+            if (lo_n == -whalf || hi_n == whalf) fail <= 1'b1;
             st <= T_REP1;
           end else begin
             word <= mid_n;
@@ -182,8 +191,8 @@ module bulrush_tester (
           sen  <= 1'b0;  // the next rising edge is t1 of the first frame
           sdi  <= 1'b0;
           fc   <= 3'd0;
-          lo   <= W_LO;
-          hi   <= W_HI;
+          lo   <= (ph == 3'd4) ? -W_W : -W_N;  // phase 4 wide, phase 3 narrow
+          hi   <= (ph == 3'd4) ? W_W : W_N;
           step <= 4'd0;
           st   <= T_FRAME;
         end else begin
@@ -200,9 +209,9 @@ module bulrush_tester (
           lo   <= lo_n;
           hi   <= hi_n;
           step <= step + 4'd1;
-          if (step == 4'(N_STEP - 1)) begin
+          if (step == nstep - 4'd1) begin
             word <= lo_n;
-            if (lo_n == W_LO || hi_n == W_HI) fail <= 1'b1;
+            if (lo_n == -whalf || hi_n == whalf) fail <= 1'b1;
             st <= T_REP1;
           end
         end

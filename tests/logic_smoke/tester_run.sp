@@ -4,7 +4,7 @@
 * answer: comparator offset vos = +0.3 LSB and cap 9 heavy by e = 0.5 unit (0.5 LSB).
 * Expected words (lo, in LSB/16): phase 1 (511 -> 512, sel 0): floor(16 vos) = 4;
 * phase 2 (767 -> 768, sel 1): floor(16 (vos + e)) = 12; phase 3 (major carry, DAC sum e,
-* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; fail low; fin at falling edge 425.
+* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; fail low; fin at falling edge 408.
 * Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 277):
 * smp falls at t3, the state reaches the caps at t4, cmp_clk fires from f4 to t5, and sdo
 * (1 from the read-back of the shifted state) takes the frame's decision (0) at t5.
@@ -63,7 +63,7 @@ bcap vcaps 0 v = v(a_dp9)+v(a_dp8)+v(a_dp7)+v(a_dp6)+v(a_dp5)+v(a_dp4)+v(a_dp3)+
 set num_threads = 1
 save vword vcaps a_sel a_rep a_fin a_fail a_smp a_cmpclk a_dp9 a_sdo
 let tc = 1/12e6
-let tend = 426*tc
+let tend = 409*tc
 tran 0.1n $&tend
 let nfail = 0
 * the four reports: word and sel at the middle of each rep pulse
@@ -88,20 +88,20 @@ while k < 4
   end
   let k = k + 1
 end
-* fin at falling edge 425 (d_cosim and bridge delays 1 ns), fail never
+* fin at falling edge 408 (d_cosim and bridge delays 1 ns), fail never
 meas tran tfin when v(a_fin) = 0.9 rise = 1
-let dfin = (tfin - 425*tc)/1n
+let dfin = (tfin - 408*tc)/1n
 meas tran failmax max v(a_fail)
-echo fin rises $&dfin ns after falling edge 425
+echo fin rises $&dfin ns after falling edge 408
 if dfin < 0 | dfin > 5 | failmax > 0.9
   echo FAIL fin or fail
   let nfail = nfail + 1
 end
-* first frame of phase 3: t1 at 301.5 tc
-let tf1 = 301.5*tc
-let tf3 = 303.5*tc
-let tf4 = 304.5*tc
-let tf5 = 305.5*tc
+* first frame of phase 3: t1 at 289.5 tc
+let tf1 = 289.5*tc
+let tf3 = 291.5*tc
+let tf4 = 292.5*tc
+let tf5 = 293.5*tc
 meas tran t_smpup when v(a_smp) = 0.9 rise = 1 from = $&tf1
 meas tran t_smpdn when v(a_smp) = 0.9 fall = 1 from = $&tf1
 meas tran t_dp9 when v(a_dp9) = 0.9 rise = 1 from = $&tf1

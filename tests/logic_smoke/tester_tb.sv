@@ -1,7 +1,7 @@
 // tester_tb: Icarus smoke bench of bulrush_tester driving bulrush_seq, ideal stand-in analog
 // with comparator offset vos and cap 9 heavy by e9 units (as tests/logic_smoke/tester_run.sp).
 // Run twice: nominal (vos = 0.3 LSB, e9 = 0.5: words 4, 12, 12, 12, fail low) and with
-// vos = 40 LSB (beyond the +-32 LSB window: fail high). Also checks that smp never falls
+// vos = 40 LSB (beyond the +-16 and +-32 LSB windows: fail high). Also checks that smp never falls
 // on an edge where dp/dn move (design review R1). Prints smoke_failures = N.
 `timescale 1ns / 1ps
 module tester_tb;
@@ -12,7 +12,7 @@ module tester_tb;
   parameter real E9 = 0.5;
   parameter int EXP_FAIL = 0;
   parameter int W1 = 4, W2 = 12, W3 = 12, W4 = 12;
-  localparam int NFIN = 425;  // falling edge at which the tester raises fin
+  localparam int NFIN = 408;  // falling edge at which the tester raises fin
 
   logic clk = 1'b0;
   logic cmp = 1'b0, rdy = 1'b0;

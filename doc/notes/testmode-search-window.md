@@ -12,7 +12,11 @@ which attenuates every DAC step by 5.2 to 5.5 %: the 767 -> 768 transition falls
 568 mV at tt (13.5 LSB low). A comparator offset of -6 to -8 mV (samples 1, 3, 4) took it past
 the edge. The schematic array's 1.5 % had left the window room.
 
-**Fix.** The tester (benches/tester/bulrush_tester.sv, bench code) searches +-32 LSB in ten steps,
-still to 1/16 LSB: one more conversion or frame a phase, 425 clocks a run in place of 391. The
-tester's own smoke benches follow (fin at falling edge 425; the fail case at 40 LSB of offset).
+**Fix.** The tester (benches/tester/bulrush_tester.sv, bench code) searches the two sel = 1
+phases (767 -> 768 and cap 9 alone) over +-32 LSB in ten steps, still to 1/16 LSB; the two
+phases about 0 V keep +-16 LSB in nine, where only the offset and the carry error move the
+transition. One more conversion and one more frame a run: 408 clocks in place of 391 (a first
+cut widened every phase, 425 clocks; the CI run of 7fc57f0 took 31 min on 8 cores with it).
+The tester's own smoke benches follow (fin at falling edge 408; the fail case at 40 LSB of
+offset).
 The converter and the figure are unchanged: a search that ends on the edge still fails the run.
