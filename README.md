@@ -38,7 +38,8 @@ is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator
 
     make            # builds the sequencer and the tester for d_cosim (Verilator), checks the array
                     # netlist, draws the array (Magic: build/layout/bulrush_array.gds)
-    make run        # converts four DC inputs at transistor level at tt: input, code, ideal code
+    make run        # converts four DC inputs at transistor level at tt (plain ngspice, the
+                    # schematic array without its wiring): input, code, ideal code
     make test       # the test command: unit tests, logic smoke decks, then signoff run on each configuration
 
 `make test` needs the project's sign-off command, **`signoff`**, installed on this kind of
@@ -51,21 +52,27 @@ extraction), the SKY130 kit under `$PDK_ROOT`, Python 3.
 
 ## Results
 
-Every row of the specification, then the project's own rows on its block benches. "Transistors
-(schematic)": the four cells as hand-written SPICE with estimated wire loads on the array (the
-drawn array comes later), the sequencer in d_cosim, one ngspice transient a figure. The table is
-the output of `scripts/results_table.py` on the run named below it; rows not built yet stand on
-`signoff/pending` with their reasons.
+Every row of the specification, then the project's own rows on its block benches, then the drawn
+array's own row. "Transistors, extracted array": the bootstrap switches, the switch cell and the
+comparator as hand-written SPICE, the array as Magic's capacitance extraction of its drawn layout,
+the sequencer in d_cosim, one ngspice transient a figure. "Block bench": one cell with bench-side
+loads. The table is the output of `scripts/results_table.py` on the run named below it; rows not
+built yet stand on `signoff/pending` with their reasons.
+
+Mismatch: the samples of dc_linearity_tt and testmode_carry_mismatch draw cap_mim_m3_1 mismatch
+from the kit's combined model set that sign-off loads, 0.47 %·um (0.21 % a unit), six times
+tighter than the reference model's 2.8 %·um: they are the optimistic case for the array. The
+error model (not built yet) takes 2.8 %·um, the pessimistic one.
 
 | Row | Limit | Figure | Corners | From | Status |
 |---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | 0.805 LSB (at most 1) at tt sample 5; 5 values from 0.597 to 0.805 | tt + 5 mismatch samples | transistors (schematic) | met |
-| dc_linearity | <= 2 LSB | 0.603 LSB (at most 2) at ss_cold; 3 values from 0.406 to 0.603 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| first_conversion | <= 2 LSB | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| analog_power | <= 20 uW | 8.111 uW (at most 20) at tt | tt | transistors (schematic) | met |
-| powerdown_current | <= 2 uA | 0.1892 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.1892 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| testmode_carry | <= 1 LSB | 0.062 LSB (at most 1) at tt; 3 values from 0 to 0.062 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| testmode_carry_mismatch | <= 1 LSB | 0.188 LSB (at most 1) at tt sample 4; 5 values from 0 to 0.188 | tt + 5 mismatch samples | transistors (schematic) | met |
+| dc_linearity_tt | <= 1 LSB | 0.806 LSB (at most 1) at tt sample 2; 5 values from 0.622 to 0.806 | tt + 5 mismatch samples | transistors, extracted array | met |
+| dc_linearity | <= 2 LSB | 0.806 LSB (at most 2) at tt; 3 values from 0.605 to 0.806 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| first_conversion | <= 2 LSB | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| analog_power | <= 20 uW | 10.775 uW (at most 20) at tt | tt | transistors, extracted array | met |
+| powerdown_current | <= 2 uA | 0.2629 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2629 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| testmode_carry | <= 1 LSB | 0.062 LSB (at most 1) at ff_hot; 3 values from 0 to 0.062 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| testmode_carry_mismatch | <= 1 LSB | 0.125 LSB (at most 1) at tt sample 2; 5 values from 0.062 to 0.125 | tt + 5 mismatch samples | transistors, extracted array | met |
 | energy_agreement | <= 15 % | - | tt, ss_cold, ff_hot | model | not built |
 | sndr | >= 55 dB | - | tt, ss_cold, ff_hot | model | not built |
 | inl_yield | <= 1 LSB | - | tt, ss_cold, ff_hot | model | not built |
@@ -78,33 +85,50 @@ the output of `scripts/results_table.py` on the run named below it; rows not bui
 | flow_hold_ss | >= 0 ns | - | tt | logic | not built |
 | flow_setup_ff | >= 0 ns | - | tt | logic | not built |
 | flow_hold_ff | >= 0 ns | - | tt | logic | not built |
-| cmp_rdy_completion (project) | <= 0  | 8 (at most 0) at tt; 3 values from 0 to 8, 1 outside | tt, ss_cold, ff_hot | transistors (schematic) | not met |
-| cmp_rdy_lag (project) | >= 1 ns | 1.2337 ns (at least 1) at ff_hot; 3 values from 1.2337 to 2.4695 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| cmp_decision_time (project) | <= 5 ns | 4.6168 ns (at most 5) at ss_cold; 3 values from 1.9641 to 4.6168 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| kick_decisions (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| boot_ron (project) | <= 500 ohm | 258.187 ohm (at most 500) at ss_cold; 3 values from 211.51 to 258.19 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| boot_vgs (project) | <= 1.98 V | 1.99319 V (at most 1.98) at ff_hot; 3 values from 1.67 to 1.9932, 1 outside | tt, ss_cold, ff_hot | transistors (schematic) | not met |
-| boot_vgd (project) | <= 1.98 V | 2.05434 V (at most 1.98) at ff_hot; 3 values from 1.6664 to 2.0543, 1 outside | tt, ss_cold, ff_hot | transistors (schematic) | not met |
-| boot_vds (project) | <= 1.98 V | 2.00526 V (at most 1.98) at ff_hot; 3 values from 1.8391 to 2.0053, 1 outside | tt, ss_cold, ff_hot | transistors (schematic) | not met |
-| boot_droop (project) | <= 0.1 LSB | 0.0139744 LSB (at most 0.1) at ff_hot; 3 values from 0.0001282 to 0.013974 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| dac_settling (project) | <= 35 ns | 10.075 ns (at most 35) at ss_cold; 3 values from 7.9724 to 10.075 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (schematic) | met |
-| early_reset_order (project) | >= 5 ns | 35 ns (at least 5) at tt | tt | transistors (schematic) | met |
+| early_reset_order (project) | >= 5 ns | 19 ns (at least 5) at ss_cold; 3 values from 19 to 35 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| kick_decisions (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| cmp_rdy_completion (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| cmp_rdy_lag (project) | >= 1 ns | 1.2337 ns (at least 1) at ff_hot; 3 values from 1.2337 to 2.4695 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| cmp_decision_time (project) | <= 5 ns | 4.6168 ns (at most 5) at ss_cold; 3 values from 1.9641 to 4.6168 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| boot_ron (project) | <= 500 ohm | 298.764 ohm (at most 500) at ss_cold; 3 values from 234.39 to 298.76 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| boot_vgs (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
+| boot_vgd (project) | <= 1.98 V | 1.98978 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
+| boot_vds (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
+| boot_droop (project) | <= 0.1 LSB | 0.0139744 LSB (at most 0.1) at ff_hot; 3 values from 0.0001282 to 0.013974 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| dac_settling (project) | <= 35 ns | 10.075 ns (at most 35) at ss_cold; 3 values from 7.9724 to 10.075 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| array_weight_err (project) | <= 0.1 LSB | 0.0271 LSB (at most 0.1) at ff_hot; 3 values from 0.0187 to 0.0271 | tt, ss_cold, ff_hot | extracted array alone | met |
 
-Figures from `make test on a clean clone, commit 13be1e6, 2026-12-24 01:14 UTC` (/tmp/ci/build/signoff/bulrush/report.json).
+Figures from `make test on a clean clone, commit cb2b174, 2026-12-24 05:46 UTC` (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
 
-Other figures of the same run: analog power 8.11 uW = VDDA 5.73 pJ + VREF 2.39 pJ + VCM 0 pJ a
-conversion; VREF energy 163.6 Cu·VREF² a conversion on the power code set, against 148.0 for the
-ideal EMCS array and 169.4 for ideal plain MCS on the same codes (design note *Reference energy
-per conversion against the plan's EMCS and MCS figures*); every early reset reaches VCM 35 ns or
-more before the next cap moves; gain error +1.3 to +1.7 % (about 85 fF on each top plate);
-power-down current 0.189 uA at ff_hot, all of it from VDDA; test-mode cap-9-alone check
-(cap9_err_lsb) 0 to 0.19 LSB. `make test` took 857 s on 8 cores.
+Other figures of the same run (bench outputs in its run folders): analog power 10.78 uW at tt =
+VDDA 6.24 pJ + VREF 4.54 pJ + VCM 0 pJ a conversion (9.35 uW at ss_cold, 13.91 uW at ff_hot);
+VREF energy 311 Cu·VREF² a conversion on the power code set (Cu = 10.125 fF), against 148.0 for
+the ideal EMCS array on the same codes: the drawn array's bottom-plate wiring (to VSS, the
+substrate and the other groups) and its 11.24 fF extracted unit roughly double the reference
+energy of the schematic array (163.6, commit 13be1e6), see *Known limits*; every early reset
+reaches VCM 19 ns (ss_cold) to 35 ns (ff_hot) before the next cap leaves it; gain error +4.8 to
++6.7 % (the top plates' own load, 227 fF a side at tt); first conversion after power-down equal
+to the settled code at every corner (944 at tt); power-down current 0.263 uA at ff_hot, all but
+0.2 nA from VDDA; test-mode cap-9-alone check (cap9_err_lsb) 0 to 0.25 LSB. The drawn array:
+34,073 um2, DRC zero in KLayout and Magic, LVS match, worst group weight 0.027 LSB (ff_hot).
+`make test` took 1635 s on 8 cores (27.3 min; `.ci/run` 27 min 19 s wall, 192.8 min of user CPU).
 
-Known limits of this first cut: the bootstrap switch overshoots 1.98 V by 13 to 74 mV on its
-edges at ff_hot; the comparator's untrimmed offset is 5.4 mV sigma (ten samples at tt, above the
-plan's 3 mV budget; the converter's figures subtract it); the model, the logic's own benches,
-the flow, the drawn array and the planted faults are not built yet.
+![The drawn capacitor array](doc/bulrush_array.png)
+
+The drawn array (`layout/bulrush_array.tcl`, design note *The drawn capacitor array*): 34 x 34
+sites of 5.2 x 5.1 um, a ring of dummies on VSS around 2 x 512 units, P and N columns interleaved
+so that every group is symmetric about the centre, top plates on met4 column lines to the TOPP
+(met5) and TOPN (met4) buses at the top, bottom-plate tracks on met1 to twenty met2 buses at the
+bottom. The picture is made by `scripts/layout_png.py` from the built GDS.
+
+Known limits: the bootstrap's devices see 1.990 V at ff_hot against the project's 1.98 V rows
+(three recorded attempts; every switching node is kicked past its rail by its driver's edge, and
+at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 5.4 mV sigma (ten samples
+at tt, above the plan's 3 mV budget; the converter's figures subtract it); the drawn array's
+wiring puts 5.5 % of gain error on the top plates and about 0.5 pF on cap 9's bottom plates, which
+raises the reference energy above the plan's 3.5 uW budget (4.5 uW at tt); the model, the logic's
+own benches, the flow, their planted faults and the datasheet are not built yet.
 
 ## Conventions
 Offset binary, D9 first (the first decision); 0 V differential lies on the 511/512 transition;
