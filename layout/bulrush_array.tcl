@@ -22,15 +22,19 @@
 # BPk/BNk. Magic puts the MiM contact below met3 in its stack and couples every lower route near
 # it to the top plate (2 to 6 aF a unit passed; design note doc/notes/array-layout.md). So a
 # group's track capacitance follows its track length: the floorplan gives each column just two
-# tracks, cap 9's and its group's, both about two rows long a unit and 0.2 um either side of the
-# contact's centre. Met2 shields on VSS cover the tracks in the gaps between rows.
+# tracks, cap 9's and its group's, both about two rows long a unit and 0.4 um either side of the
+# contact's centre, under the edges of the met4 riser. The small groups' tracks (long per unit)
+# lie from the via2 out to the plate's edge, away from the riser, so that with no shield in the
+# gaps between rows they still see little of the top plate. No met2 shields: on VSS under the row gaps they were
+# over half of each bottom plate's capacitance to ground (design note).
 
 set PX 5.2                ;# site pitch in x (um): met3 plate 3.96 + capm.11 space to the next capm
 set PY 5.1                ;# site pitch in y: met3 plate 3.9 (room for the via4 above the capm) + 1.2 (capm.11)
 set N 34                  ;# sites a side, dummy ring included
-# x of each group's met1 track in a site (0.26 wide, pitch 0.4): cap 9 and the column's own group
-# at 0.2 um either side of the MiM contact's centre (x = -0.73), the small groups further out
-set TRK {9 -0.93 8 -0.53 7 -0.53 6 -0.53 5 -0.53 4 -1.33 3 -0.13 2 -1.73 1 0.27 0 0.27}
+# x of each group's met1 track in a site (0.26 wide): cap 9 and the column's own group at 0.4 um
+# either side of the MiM contact's centre (x = -0.73; 0.54 um apart, half the side coupling of
+# 0.14 um), the small groups at pitch 0.4 from the via2 (x 0.56..0.84) to the plate's edge
+set TRK {9 -1.13 8 -0.33 7 -0.33 6 -0.33 5 -0.33 4 1.87 3 1.07 2 1.47 1 0.67 0 0.67}
 set BUSP 0.6              ;# pitch of the 20 met2 bottom-plate buses under the array
 
 proc rect {layer x0 y0 x1 y1} {
@@ -82,7 +86,7 @@ rect m4 -1.32 0.8 -0.14 3.9             ;# up to 0.345 under the next unit's pat
 rect via4 -1.32 1.26 -0.14 2.44
 rect m5 -1.63 0.7 0.17 3.0               ;# 4.1 um2 (met5.4)
 rect via2 0.56 -0.14 0.84 0.14          ;# on the plate's met3 beside the capm (capm.8)
-rect m2 -1.93 -0.14 0.9 0.14            ;# stub across every track position
+rect m2 -1.33 -0.14 2.07 0.14           ;# stub across every track position (the same in every unit)
 
 # --- dummy cell: the same device with its top plate's met4 joined to the bottom plate's met4
 load bulrush_array_dummy -silent
@@ -127,17 +131,6 @@ for {set i 0} {$i < $N - 1} {incr i} {
         rect m3 [expr {$x - 1.0}] [expr {$i * $PY + 2.6}] [expr {$x}] [expr {($i + 1) * $PY - 1.2}]
     }
 }
-# met2 shields under the gaps between rows, grounded through via2 on the dummy columns' bridges
-set xl [expr {-1.0}]
-set xr [expr {($N - 1) * $PX}]
-for {set r 0} {$r < $N - 1} {incr r} {
-    set y [expr {$r * $PY}]
-    rect m2 $xl [expr {$y + 2.4}] $xr [expr {$y + $PY - 1.0}]
-    foreach x [list -0.64 [expr {$xr - 0.64}]] {
-        rect via2 $x [expr {$y + 3.11}] [expr {$x + 0.28}] [expr {$y + 3.39}]
-    }
-}
-
 # bottom-plate tracks (met1) down to their buses (met2) under the bottom dummy row
 set order {}
 foreach side {P N} {for {set k 9} {$k >= 0} {incr k -1} {lappend order $side$k}}

@@ -6,7 +6,7 @@ Usage: $PYTHON_EXE scripts/layout_png.py [build/layout/bulrush_array.gds [doc/bu
 
 Shows the routing layers only, solid and stacked (met2, met1, met3, capm, met4), with met5 in
 outline on top: the met3 plates with their capm, the met4 top-plate line of each column, the
-met5 pads, strips and TOPP bus, the met4 TOPN bus, the met2 shields between rows and the met2
+met5 pads, strips and TOPP bus, the met4 TOPN bus, and the met2
 bottom-plate buses under the array with the met1 tracks reaching them. A 1000-pixel square
 keeps the file small.
 """

@@ -15,7 +15,7 @@ patch (one met4 line a column, over the units' own plates), a via4 and met5 pad 
 met5 from the top row over the top dummy row to the TOPP bus (met5) or down to met4 under it to
 the TOPN bus (met4). Bottom plate: met3, via2 to a met2 stub (identical in every unit), via1 to
 the group's met1 track under the column, tracks down through the bottom dummy row to 20 met2
-buses. Met2 shields on VSS lie under the gaps between rows. Columns q = 1, 3 are mirrored, so a
+buses (the met2 VSS shields of the first cut under the row gaps are gone: see the last section). Columns q = 1, 3 are mirrored, so a
 column gap faces two bottom-plate via3 strips or two top plates of one net.
 
 **Extracted figures** (`signoff run signoff/bulrush_array.toml`, 2026-12-24 03:21 UTC, SIGNOFF
@@ -50,3 +50,31 @@ over the five mismatch samples (limit 1), gain_err_pct 5.5..5.6 (1.3..1.7 on the
 **Left.** The 5.5 % gain error (top-plate load 227 fF plus the TOPN coupling) is four times the
 schematic's estimate. The worst linearity sample is where it was on the schematic array (0.806
 against 0.805 LSB), but the margin of the +-0.9 FS inputs to codes 0 and 1023 is smaller.
+
+## Bottom-plate parasitics (layout2, 2026-12-24)
+- **Seen.** The extraction of commit cb2b174 (`signoff extract signoff/bulrush_array.toml
+  bulrush_array`) put 544 fF from BP9 to VSS and the substrate (BP8 286, BP7 141, BP6 71) and
+  260 fF between BP8 and BP9 (BP7-BP9 126, BP6-BP9 63); the power bench's reference energy rose
+  from 2.39 to 4.54 pJ a conversion at tt.
+- **Cause** (variants of the script extracted by Magic, C only): the met2 VSS shields under the
+  row gaps, 1.7 um tall, lay under 1.2 um of the met3 plates on either side and over every track:
+  without them BP9 to ground fell to 217 fF. Group to group, the largest part was the side
+  coupling of cap 9's track and its group's, 0.14 um apart over the whole column; stubs crossing
+  the other track and the plates' 0.5 um row gap gave less (a stub to its own track only saved
+  12 fF and moved the weights by 0.07 LSB; a 0.7 um row gap saved 8 fF).
+- **Fix.** Shields removed; cap 9's track and its group's 0.4 um either side of the MiM contact's
+  centre (0.54 um apart); the small groups' tracks, long per unit and no longer shielded from the
+  met4 riser in the row gaps, moved out of its reach (x 0.67..1.87); one stub, the same in every
+  unit, across all of them. Tracks 0.6 um either side cut BP8-BP9 to 188 fF but put cap 8 at
+  -0.053 LSB.
+- **Figures** (`signoff run signoff/bulrush_array.toml`, 05:59 UTC, DRC zero in KLayout and Magic,
+  LVS match; the planted fault's patch must follow the new track table): BP9 to VSS + substrate
+  242 fF (BN9 225), BP8 130, BP7 63, BP6 32; BP8-BP9 209, BN8-BN9 218, BP7-BP9 101, BP6-BP9 50,
+  BP9-BN9 81, BP8-BN8 52; top plate besides the units 185 fF (was 227), TOPP-TOPN 78.
+  array_weight_err 0.0272 (tt), 0.0229 (ss_cold), 0.0330 (ff_hot) LSB; the P side alone 0.047,
+  0.040, 0.057 (cap 8 low). Converter (`signoff sim signoff/bulrush.toml power --corner tt --out
+  build/signoff/layout2-power`, 05:59 UTC): e_vref_pj 3.94 (4.54 before), eref_cu 270.3 (311),
+  analog_uw 10.18 (10.8).
+- **Left.** The couplings between groups fell by a fifth, not by half: what remains is the two
+  tracks, the stubs and the plates facing across the row and P-N column gaps, which only a
+  larger pitch or other track routing would cut.
