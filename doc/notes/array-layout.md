@@ -51,7 +51,7 @@ over the five mismatch samples (limit 1), gain_err_pct 5.5..5.6 (1.3..1.7 on the
 schematic's estimate. The worst linearity sample is where it was on the schematic array (0.806
 against 0.805 LSB), but the margin of the +-0.9 FS inputs to codes 0 and 1023 is smaller.
 
-## Bottom-plate parasitics (layout2, 2026-12-24)
+## Bottom-plate parasitics (2026-12-24)
 - **Seen.** The extraction of commit cb2b174 (`signoff extract signoff/bulrush_array.toml
   bulrush_array`) put 544 fF from BP9 to VSS and the substrate (BP8 286, BP7 141, BP6 71) and
   260 fF between BP8 and BP9 (BP7-BP9 126, BP6-BP9 63); the power bench's reference energy rose
@@ -68,7 +68,7 @@ against 0.805 LSB), but the margin of the +-0.9 FS inputs to codes 0 and 1023 is
   unit, across all of them. Tracks 0.6 um either side cut BP8-BP9 to 188 fF but put cap 8 at
   -0.053 LSB.
 - **Figures** (`signoff run signoff/bulrush_array.toml`, 05:59 UTC, DRC zero in KLayout and Magic,
-  LVS match; the planted fault's patch must follow the new track table): BP9 to VSS + substrate
+  LVS match; the planted fault's patch now follows the new track table): BP9 to VSS + substrate
   242 fF (BN9 225), BP8 130, BP7 63, BP6 32; BP8-BP9 209, BN8-BN9 218, BP7-BP9 101, BP6-BP9 50,
   BP9-BN9 81, BP8-BN8 52; top plate besides the units 185 fF (was 227), TOPP-TOPN 78.
   array_weight_err 0.0272 (tt), 0.0229 (ss_cold), 0.0330 (ff_hot) LSB; the P side alone 0.047,

@@ -73,3 +73,22 @@ not rechecked on the drawn array.
 **Runs.** The scratch configurations and decks are in build/crossings/ (crossings.toml,
 crossings_ext.toml, tight.toml, tight_ext.toml, kickbis.sp: a bisection of the kickback residue,
 ron.sp); outputs are in build/signoff/cmp-x-*, cmp-r7-*, cmp-r8-*, cmp-h-*.
+
+## The bootstrap at the crossings
+
+Run once, outside CI, on 2026-12-24, with the bootstrap cell as committed in a4ab83f (the third
+attempt of design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*): a
+copy of signoff/bulrush.toml in build/crossings/ with the three corners above added (signoff took
+the locked include and the added corners), `signoff sim build/crossings/crossings.toml bootstrap
+--corner C --out build/signoff/boot-x-C`.
+
+| crossing | ron_max_ohm (boot_ron, <= 500) | vgs / vgd / vds_max_v (boot_vgs/vgd/vds, <= 1.98) | droop_lsb (boot_droop, <= 0.1) |
+|---|---|---|---|
+| (i) ff_1v62_hot | 346.4 met | 1.630 / 1.629 / 1.629 met | 0.0140 met |
+| (ii) ss_cold_rclow | 311.0 met | 1.658 / 1.658 / 1.658 met | 0.00013 met |
+| (iii) ff_hot_rchigh | 243.4 met | **1.988 / 1.987 / 1.988 missed** | 0.0140 met |
+
+(iii) misses the three stress rows by the cause that makes them miss at ff_hot (VDD = 1.98 V is the
+limit itself, and each switching node is kicked a few mV past its rail); the rows stand on
+signoff/pending with that crossing named. Ron is highest at (i), 346 ohm. At (ii) the boot
+capacitor's bottom plate dips 38 mV below VSS during the soft start, within the stress rows.
