@@ -134,13 +134,13 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        r13; d_cosim deck: conversions 22 and 23). Both failed on the sequencer before the fix
        (2 failures each).
    * - A1
-     - Found on the extracted array: the drawn array's top-plate load (227 fF besides the
-       units, 78 fF of it to the other top plate) attenuates every DAC step by 5.5 %, which
+     - Found on the extracted array: the first drawn array's top-plate load (227 fF besides
+       the units, 78 fF of it to the other top plate) attenuated every DAC step by 5.5 %, which
        moved the test-mode bench's 767 -> 768 searches off their +-16 LSB window with the
-       comparator's offset.
+       comparator's offset (185 fF and 4.1 to 5.8 % on the array as committed).
      - minor
-     - The tester searches +-32 LSB. The gain error itself costs no row (linearity is judged
-       against an endpoint fit).
+     - The tester searches +-32 LSB about VREF/2. The gain error itself costs no row
+       (linearity is judged against an endpoint fit).
      - testmode bench at every corner and its five samples; design notes *Test-mode bench:
        searches that ran off their window on the extracted array* and *The drawn capacitor
        array*.

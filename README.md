@@ -66,13 +66,13 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 
 | Row | Limit | Figure | Corners | From | Status |
 |---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | 0.806 LSB (at most 1) at tt sample 2; 5 values from 0.622 to 0.806 | tt + 5 mismatch samples | transistors, extracted array | met |
-| dc_linearity | <= 2 LSB | 0.806 LSB (at most 2) at tt; 3 values from 0.605 to 0.806 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| dc_linearity_tt | <= 1 LSB | 0.581 LSB (at most 1) at tt sample 5; 5 values from 0.419 to 0.581 | tt + 5 mismatch samples | transistors, extracted array | met |
+| dc_linearity | <= 2 LSB | 0.883 LSB (at most 2) at ff_hot; 3 values from 0.408 to 0.883 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | first_conversion | <= 2 LSB | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| analog_power | <= 20 uW | 10.775 uW (at most 20) at tt | tt | transistors, extracted array | met |
+| analog_power | <= 20 uW | 10.182 uW (at most 20) at tt | tt | transistors, extracted array | met |
 | powerdown_current | <= 2 uA | 0.2629 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2629 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| testmode_carry | <= 1 LSB | 0.062 LSB (at most 1) at ff_hot; 3 values from 0 to 0.062 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| testmode_carry_mismatch | <= 1 LSB | 0.125 LSB (at most 1) at tt sample 2; 5 values from 0.062 to 0.125 | tt + 5 mismatch samples | transistors, extracted array | met |
+| testmode_carry | <= 1 LSB | 0 LSB (at most 1) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| testmode_carry_mismatch | <= 1 LSB | 0.125 LSB (at most 1) at tt sample 2; 5 values from 0 to 0.125 | tt + 5 mismatch samples | transistors, extracted array | met |
 | energy_agreement | <= 15 % | - | tt, ss_cold, ff_hot | model | not built |
 | sndr | >= 55 dB | - | tt, ss_cold, ff_hot | model | not built |
 | inl_yield | <= 1 LSB | - | tt, ss_cold, ff_hot | model | not built |
@@ -85,7 +85,7 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 | flow_hold_ss | >= 0 ns | - | tt | logic | not built |
 | flow_setup_ff | >= 0 ns | - | tt | logic | not built |
 | flow_hold_ff | >= 0 ns | - | tt | logic | not built |
-| early_reset_order (project) | >= 5 ns | 19 ns (at least 5) at ss_cold; 3 values from 19 to 35 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| early_reset_order (project) | >= 5 ns | 21 ns (at least 5) at ss_cold; 3 values from 21 to 36 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | kick_decisions (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | cmp_rdy_completion (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | cmp_rdy_lag (project) | >= 1 ns | 1.2337 ns (at least 1) at ff_hot; 3 values from 1.2337 to 2.4695 | tt, ss_cold, ff_hot | transistors (block bench) | met |
@@ -97,22 +97,24 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 | boot_droop (project) | <= 0.1 LSB | 0.0139744 LSB (at most 0.1) at ff_hot; 3 values from 0.0001282 to 0.013974 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | dac_settling (project) | <= 35 ns | 10.075 ns (at most 35) at ss_cold; 3 values from 7.9724 to 10.075 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| array_weight_err (project) | <= 0.1 LSB | 0.0271 LSB (at most 0.1) at ff_hot; 3 values from 0.0187 to 0.0271 | tt, ss_cold, ff_hot | extracted array alone | met |
+| array_weight_err (project) | <= 0.1 LSB | 0.033 LSB (at most 0.1) at ff_hot; 3 values from 0.0229 to 0.033 | tt, ss_cold, ff_hot | extracted array alone | met |
 
-Figures from `make test on a clean clone, commit cb2b174, 2026-12-24 05:46 UTC` (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
+Figures from `make test on a clean clone, commit 23d9e1e, 2026-12-24 06:22 UTC` (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
 
-Other figures of the same run (bench outputs in its run folders): analog power 10.78 uW at tt =
-VDDA 6.24 pJ + VREF 4.54 pJ + VCM 0 pJ a conversion (9.35 uW at ss_cold, 13.91 uW at ff_hot);
-VREF energy 311 Cu·VREF² a conversion on the power code set (Cu = 10.125 fF), against 148.0 for
-the ideal EMCS array on the same codes: the drawn array's bottom-plate wiring (to VSS, the
-substrate and the other groups) and its 11.24 fF extracted unit roughly double the reference
-energy of the schematic array (163.6, commit 13be1e6), see *Known limits*; every early reset
-reaches VCM 19 ns (ss_cold) to 35 ns (ff_hot) before the next cap leaves it; gain error +4.8 to
-+6.7 % (the top plates' own load, 227 fF a side at tt); first conversion after power-down equal
-to the settled code at every corner (944 at tt); power-down current 0.263 uA at ff_hot, all but
-0.2 nA from VDDA; test-mode cap-9-alone check (cap9_err_lsb) 0 to 0.25 LSB. The drawn array:
-34,073 um2, DRC zero in KLayout and Magic, LVS match, worst group weight 0.027 LSB (ff_hot).
-`make test` took 1635 s on 8 cores (27.3 min; `.ci/run` 27 min 19 s wall, 192.8 min of user CPU).
+Other figures of the same run (bench outputs in its run folders): analog power 10.18 uW at tt =
+VDDA 6.24 pJ + VREF 3.94 pJ + VCM 0 pJ a conversion (8.76 uW at ss_cold, 13.30 uW at ff_hot);
+VREF energy 270 Cu·VREF² a conversion on the power code set (Cu = 10.125 fF), against 148.0 for
+the ideal EMCS array on the same codes: the extracted unit is 11.24 fF, and the drawn array's
+bottom-plate wiring (to ground, the substrate and the other groups) adds the rest (the schematic
+array with its estimated loads gave 163.6, commit 13be1e6), see *Known limits*; every early
+reset reaches VCM 21 ns (ss_cold) to 36 ns (ff_hot) before the next cap leaves it; gain error
++4.1 to +5.8 % (the top plates' own load: 185 fF a side besides the units in the array's
+extraction at tt, design note *The drawn capacitor array*); first conversion after
+power-down equal to the settled code at every corner (941 at tt); power-down current 0.263 uA
+at ff_hot, all but 0.2 nA from VDDA; test-mode cap-9-alone check (cap9_err_lsb) 0 to 0.125 LSB.
+The drawn array: 34,073 um2, DRC zero in KLayout and Magic, LVS match, worst group weight
+0.033 LSB (ff_hot). `make test` took 1370 s on 8 cores (22.8 min; `.ci/run` 22 min 54 s wall,
+164.2 min of user CPU).
 
 ![The drawn capacitor array](doc/bulrush_array.png)
 
@@ -126,8 +128,9 @@ Known limits: the bootstrap's devices see 1.990 V at ff_hot against the project'
 (three recorded attempts; every switching node is kicked past its rail by its driver's edge, and
 at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 5.4 mV sigma (ten samples
 at tt, above the plan's 3 mV budget; the converter's figures subtract it); the drawn array's
-wiring puts 5.5 % of gain error on the top plates and about 0.5 pF on cap 9's bottom plates, which
-raises the reference energy above the plan's 3.5 uW budget (4.5 uW at tt); the model, the logic's
+wiring puts 4 to 6 % of gain error on the top plates and 0.24 pF to ground and 0.2 pF to cap 8
+on cap 9's bottom plates, which raises the reference energy above the plan's 3.5 uW budget
+(3.9 uW at tt; design note *The drawn capacitor array*, section *Bottom-plate parasitics*); the model, the logic's
 own benches, the flow, their planted faults and the datasheet are not built yet.
 
 ## Conventions
