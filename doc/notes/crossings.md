@@ -92,3 +92,16 @@ the locked include and the added corners), `signoff sim build/crossings/crossing
 limit itself, and each switching node is kicked a few mV past its rail); the rows stand on
 signoff/pending with that crossing named. Ron is highest at (i), 346 ohm. At (ii) the boot
 capacitor's bottom plate dips 38 mV below VSS during the soft start, within the stress rows.
+
+## The kickback bench at the crossings on the array as committed
+
+Rerun once on the array with its bottom-plate parasitics reduced (commit 23d9e1e) and the bench at
+reltol 1e-4 and 20 ps steps (2026-12-24 06:27 UTC): a copy of signoff/bulrush.toml with the three
+corners above added (build/crossings/final.toml, not tracked), `signoff sim
+build/crossings/final.toml kickback --corner C --out build/signoff/lead-x-kick-C`.
+
+| crossing | kick_wrong (kick_decisions, <= 0) | kick_dm_mv |
+|---|---|---|
+| (i) ff_1v62_hot | 0 met | 0.704 |
+| (ii) ss_cold_rclow | 0 met | 0.192 |
+| (iii) ff_hot_rchigh | 0 met | 0.385 |
