@@ -10,6 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import benchio  # noqa: E402
+import array_weights_post  # noqa: E402
 import linearity_post  # noqa: E402
 import power_post  # noqa: E402
 import powerdown_post  # noqa: E402
@@ -261,6 +262,34 @@ class Array(unittest.TestCase):
         self.assertEqual(len(units), 1024)
         self.assertEqual(sum(1 for ln in units if ln.startswith("XCp9_")), 256)
         self.assertFalse(any(" m=" in ln for ln in units))
+
+    @staticmethod
+    def weight_rows(unit=11.0, extra=None, cross=0.0):
+        """Plates' capacitances (fF) of an array of binary groups; extra[k] adds to cap k's P plate."""
+        rows = []
+        for side in (0, 1):
+            for k in range(9, -1, -1):
+                c = unit * array_weights_post.ideal(k) + (extra or {}).get(k, 0.0) * (side == 0)
+                rows.append([k, side, c if side == 0 else cross, cross if side == 0 else c])
+        rows.append([0, 2, 512 * unit + 100.0, 30.0])
+        return rows
+
+    def test_weights_known_answers(self):
+        r = array_weights_post.evaluate(self.weight_rows())
+        self.assertAlmostEqual(r["weight_err_lsb"], 0.0)
+        self.assertAlmostEqual(r["unit_ff"], 11.0)
+        self.assertAlmostEqual(r["top_par_ff"], 100.0)
+        # cap 8's P plate one unit heavy: half a unit differentially, less its share of the mean
+        r = array_weights_post.evaluate(self.weight_rows(extra={8: 11.0}))
+        self.assertAlmostEqual(r["err"][8], 128.5 / (512.5 / 512) - 128, places=6)
+        self.assertAlmostEqual(r["weight_err_p_lsb"], 129 / (513 / 512) - 128, places=6)
+        # coupling of each plate to the other side's top plate lowers the weight, whatever its sign
+        r = array_weights_post.evaluate(self.weight_rows(cross=1.0))
+        self.assertLess(r["weights"][1], 11.0)
+
+    def test_weights_missing_plate_fails(self):
+        with self.assertRaises(benchio.BenchError):
+            array_weights_post.evaluate(self.weight_rows()[1:])
 
 
 if __name__ == "__main__":

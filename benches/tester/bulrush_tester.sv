@@ -105,10 +105,14 @@ module bulrush_tester (
   logic signed [11:0] mid, lo_n, hi_n, mid_n;
   logic               above;
   logic               step_now;  // a normal-mode step at this falling edge
+  // Half window of phase p: wide for the two phases at VREF/2 (sel = 1).
+  function automatic logic signed [11:0] half_of(input logic [2:0] p);
+    return (p == 3'd2 || p == 3'd4) ? W_W : W_N;
+  endfunction
   logic signed [11:0] whalf;  // this phase's half window
   logic        [ 3:0] nstep;  // and its number of steps
-  assign whalf    = (ph == 3'd2 || ph == 3'd4) ? W_W : W_N;
-  assign nstep    = (ph == 3'd2 || ph == 3'd4) ? N_W : N_N;
+  assign whalf    = half_of(ph);
+  assign nstep    = (whalf == W_W) ? N_W : N_N;
   assign mid      = (lo + hi) >>> 1;
   assign above    = (st == T_FRAME) ? sdo : (ph == 3'd2) ? (code >= 10'd768) : (code >= 10'd512);
   assign lo_n     = above ? lo : mid;
@@ -138,8 +142,8 @@ module bulrush_tester (
           end else begin  // start a normal-mode phase on this conversion
             ph   <= ph + 3'd1;
             sel  <= (ph == 3'd1);  // phase 2 on sel = 1
-            lo   <= (ph == 3'd1) ? -W_W : -W_N;  // phase 2 wide, phase 1 narrow
-            hi   <= (ph == 3'd1) ? W_W : W_N;
+            lo   <= -half_of(ph + 3'd1);
+            hi   <= half_of(ph + 3'd1);
             word <= 12'sd0;
             step <= 4'd0;
             st   <= T_NBIS;
@@ -191,8 +195,8 @@ module bulrush_tester (
           sen  <= 1'b0;  // the next rising edge is t1 of the first frame
           sdi  <= 1'b0;
           fc   <= 3'd0;
-          lo   <= (ph == 3'd4) ? -W_W : -W_N;  // phase 4 wide, phase 3 narrow
-          hi   <= (ph == 3'd4) ? W_W : W_N;
+          lo   <= -whalf;  // ph is already the frame phase (3 or 4)
+          hi   <= whalf;
           step <= 4'd0;
           st   <= T_FRAME;
         end else begin
