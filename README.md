@@ -99,7 +99,7 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 | dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | array_weight_err (project) | <= 0.1 LSB | 0.033 LSB (at most 0.1) at ff_hot; 3 values from 0.0229 to 0.033 | tt, ss_cold, ff_hot | extracted array alone | met |
 
-Figures from `make test on a clean clone, commit 23d9e1e, 2026-12-24 06:22 UTC` (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
+Figures from `make test on a clean clone, commit 23d9e1e, 2026-12-24 06:22 UTC`; the clean-clone run of 3dce2dc (06:53 UTC, the tester's window logic written once, two tests added) printed the same table (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
 
 Other figures of the same run (bench outputs in its run folders): analog power 10.18 uW at tt =
 VDDA 6.24 pJ + VREF 3.94 pJ + VCM 0 pJ a conversion (8.76 uW at ss_cold, 13.30 uW at ff_hot);
@@ -114,7 +114,7 @@ power-down equal to the settled code at every corner (941 at tt); power-down cur
 at ff_hot, all but 0.2 nA from VDDA; test-mode cap-9-alone check (cap9_err_lsb) 0 to 0.125 LSB.
 The drawn array: 34,073 um2, DRC zero in KLayout and Magic, LVS match, worst group weight
 0.033 LSB (ff_hot). `make test` took 1370 s on 8 cores (22.8 min; `.ci/run` 22 min 54 s wall,
-164.2 min of user CPU).
+164.2 min of user CPU); in the run of 3dce2dc 1336 s (`.ci/run` 22 min 19 s, 159.8 min of CPU).
 
 ![The drawn capacitor array](doc/bulrush_array.png)
 
