@@ -22,8 +22,9 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - 5-clock frame: the state is applied at rising edge 4, one clock after sampling; SDO shows
        the decision from rising edge 5.
      - ``rtl/bulrush_seq.sv`` frames; the testmode bench at every corner (carry_err_lsb,
-       cap9_err_lsb); the logic smoke deck (frame timing). The logic's self-checking bench
-       (SMP and DP/DN never change on one edge) is pending.
+       cap9_err_lsb); the logic smoke deck (frame timing); the logic bench (row logic_bench:
+       SMP and DP/DN never change on one edge, in conversions and test frames; a copy of the
+       sequencer applying the state at t3 failed it).
    * - R2
      - RDY = X + Y strobes the SR latch before its output settles; the register takes the old
        decision (after power-down the first conversion of +0.8 FS gives 511).
@@ -97,8 +98,10 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - power bench at every corner: reset_lead_ns (row early_reset_order, at least 5 ns), the
        script's tests ``Power.test_late_reset_is_caught`` and
        ``Power.test_kick_away_from_the_move_is_no_move`` (design note *Early-reset order at
-       ss_cold: a neighbour's kick read as a move*); pending: the logic bench's check of the
-       same order.
+       ss_cold: a neighbour's kick read as a move*); the logic bench over every code (row
+       logic_bench: each disagreeing decision's cap reaches VCM after RDY and before the next
+       rising edge, and the next cap leaves VCM at that edge) with the planted fault
+       fault_logic (the reset registered on the clock: 9666 failures, every code right).
    * - C3
      - With RDY = X·OUTP + Y·OUTN, X and Y rise together at the start of a decision; X passing
        the threshold while the latch still holds OUTP = 1 raises RDY on the old decision.
@@ -144,3 +147,11 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - testmode bench at every corner and its five samples; design notes *Test-mode bench:
        searches that ran off their window on the extracted array* and *The drawn capacitor
        array*.
+   * - L1
+     - Found while the logic bench was written: in test mode SDO showed the register's new
+       bit 19 after each shift, so a read-back of the state lost its first bit (cap 9's DP).
+     - minor
+     - SDO shows the bit shifted out: twenty shifts read the whole old state back, cap 9's DP
+       first.
+     - logic bench (read-back at every shift of every loaded state; the sequencer before the
+       fix failed it).

@@ -17,7 +17,8 @@
 // does, so the raw decisions are the code bits.
 //
 // Test mode (tm = 1): sen = 1 shifts sdi into sreg (cap 9 first, per cap DP then DN, so cap k
-// ends at dp = sreg[2k+1], dn = sreg[2k]) with sdo = sreg[19]; sen = 0 runs 5-clock frames:
+// ends at dp = sreg[2k+1], dn = sreg[2k]); sdo shows the bit shifted out, so twenty shifts read
+// the old state back, cap 9's DP first; sen = 0 runs 5-clock frames:
 //   t1 smp = 1, caps at VCM   t3 smp = 0   t4 sreg applied to all ten caps (11 passed as is)
 //   cmp_clk from f4 to r5     t5 sdo = raw decision, held to the next t5.
 // smp never falls on an edge where dp/dn move, in either mode (design review R1).
@@ -188,7 +189,7 @@ module bulrush_seq (
       if ((mode == M_CONV) && (cnt == N_CONV)) code <= code_n;
       if (mode_n == M_SHIFT) begin
         sreg <= {sreg[18:0], sdi};
-        sdo  <= sreg[18];  // = the new sreg[19] (read-back)
+        sdo  <= sreg[19];  // the bit shifted out (read-back: after shift k, old bit 20-k)
       end else if (frame_n) begin
         if (cnt_n == 4'd5) sdo <= d1_now;
       end else begin

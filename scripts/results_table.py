@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Prints the README's table of results from the sign-off reports.
+"""Prints the README's table of results from the sign-off reports, or the datasheet's.
 
-Usage: python3 scripts/results_table.py RUN-NAME build/signoff/bulrush/report.json \
+Usage: python3 scripts/results_table.py [--corners] RUN-NAME build/signoff/bulrush/report.json \
            [build/signoff/bulrush_array/report.json]
+
+--corners prints the datasheet's table: each row's figure at tt, ss_cold and ff_hot and the
+range of its mismatch samples, read from spec/values.csv beside each report.json.
 
 One row for each row of the specification (signoff/bulrush.limits.toml), then the project's
 own rows on its block benches (signoff/bulrush.toml), then the rows of the drawn array's own
@@ -33,14 +36,52 @@ def load(path):
 def source(figure, config):
     bench = figure.split(".")[0]
     if bench == "model":
-        return "model"
+        return "model, extracted array"
+    if bench == "flow":
+        return "sequencer, routed (stock flow)"
     if bench in LOGIC_BENCHES:
-        return "logic"
+        return "sequencer RTL"
     if config == "bulrush_array":
         return "extracted array alone"
     if bench in CONVERTER_BENCHES:
         return "transistors, extracted array"
     return "transistors (block bench)"
+
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def bound_of(s):
+    unit = s.get("unit", "")
+    bound = ("<= %g %s" % (s["max"], unit)) if "max" in s else (">= %g %s" % (s["min"], unit))
+    return bound + (" (stretch)" if s.get("stretch") else "")
+
+
+def corner_values(report_path):
+    """{row: {where: value}} from spec/values.csv beside report.json."""
+    path = os.path.join(os.path.dirname(report_path), "spec", "values.csv")
+    out = {}
+    with open(path) as f:
+        head = f.readline().strip().split(",")
+        if head[:3] != ["row", "where", "value"]:
+            sys.exit("results_table: %s: unexpected header %s" % (path, head))
+        for line in f:
+            row, where, value = line.strip().split(",")[:3]
+            out.setdefault(row, {})[where] = float(value)
+    return out
+
+
+def corner_rows(report_path, config, specs, own):
+    values = corner_values(report_path)
+    for s in specs:
+        v = values.get(s["name"], {})
+        cells = ["%.4g" % v[c] if c in v else "-" for c in CORNERS]
+        samples = [x for w, x in v.items() if "sample" in w]
+        cells.append("%.4g to %.4g (%d)" % (min(samples), max(samples), len(samples))
+                     if samples else "-")
+        name = s["name"] + (" (project)" if own else "")
+        print("| %s | %s | %s | %s |" % (name, bound_of(s), " | ".join(cells),
+                                        source(s["figure"], config)))
 
 
 def rows(report_path, config, specs, own):
@@ -49,10 +90,7 @@ def rows(report_path, config, specs, own):
     items = {i["name"]: i for i in rep["checks"]["spec"]["items"]}
     for s in specs:
         name = s["name"]
-        unit = s.get("unit", "")
-        bound = ("<= %g %s" % (s["max"], unit)) if "max" in s else (">= %g %s" % (s["min"], unit))
-        if s.get("stretch"):
-            bound += " (stretch)"
+        bound = bound_of(s)
         corners = ", ".join(s.get("corners", ["tt", "ss_cold", "ff_hot"]))
         if s.get("samples"):
             corners += " + %d mismatch samples" % s["samples"]
@@ -72,18 +110,27 @@ def rows(report_path, config, specs, own):
 
 
 def main():
-    if len(sys.argv) < 3:
+    args = sys.argv[1:]
+    per_corner = bool(args) and args[0] == "--corners"
+    if per_corner:
+        args = args[1:]
+    if len(args) < 2:
         sys.exit(__doc__)
-    run, reports = sys.argv[1], sys.argv[2:]
-    print("| Row | Limit | Figure | Corners | From | Status |")
-    print("|---|---|---|---|---|---|")
+    run, reports = args[0], args[1:]
+    if per_corner:
+        print("| Row | Limit | tt | ss_cold | ff_hot | mismatch samples at tt | From |")
+        print("|---|---|---|---|---|---|---|")
+    else:
+        print("| Row | Limit | Figure | Corners | From | Status |")
+        print("|---|---|---|---|---|---|")
+    table = corner_rows if per_corner else rows
     for rp in reports:
         config = os.path.basename(os.path.dirname(os.path.abspath(rp)))
         if config == "bulrush":
-            rows(rp, config, load("signoff/bulrush.limits.toml")["spec"], False)
-            rows(rp, config, load("signoff/bulrush.toml").get("spec", []), True)
+            table(rp, config, load("signoff/bulrush.limits.toml")["spec"], False)
+            table(rp, config, load("signoff/bulrush.toml").get("spec", []), True)
         elif config == "bulrush_array":
-            rows(rp, config, load("signoff/bulrush_array.toml").get("spec", []), True)
+            table(rp, config, load("signoff/bulrush_array.toml").get("spec", []), True)
         else:
             sys.exit("results_table: no configuration named %s in signoff/" % config)
     print()

@@ -6,8 +6,9 @@
 * phase 2 (767 -> 768, sel 1): floor(16 (vos + e)) = 12; phase 3 (major carry, DAC sum e,
 * sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; fail low; fin at falling edge 408.
 * Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 277):
-* smp falls at t3, the state reaches the caps at t4, cmp_clk fires from f4 to t5, and sdo
-* (1 from the read-back of the shifted state) takes the frame's decision (0) at t5.
+* smp falls at t3, the state reaches the caps at t4, cmp_clk fires from f4 to t5, sdo is 0 at t1
+* (the last bit shifted out of the register, cleared by reset) and holds the frame's decision (0)
+* after t5. The logic bench (tests/logic) times sdo's edges.
 * Run from the project root: ngspice -b tests/logic_smoke/tester_run.sp
 .param vdd = 1.8
 .param vref = 1.2
@@ -106,18 +107,18 @@ meas tran t_smpup when v(a_smp) = 0.9 rise = 1 from = $&tf1
 meas tran t_smpdn when v(a_smp) = 0.9 fall = 1 from = $&tf1
 meas tran t_dp9 when v(a_dp9) = 0.9 rise = 1 from = $&tf1
 meas tran t_cc when v(a_cmpclk) = 0.9 rise = 1 from = $&tf1
-meas tran t_sdo when v(a_sdo) = 0.9 fall = 1 from = $&tf1
 meas tran sdo_before find v(a_sdo) at = $&tf1
+let tf55 = tf5 + 0.5*tc
+meas tran sdo_after find v(a_sdo) at = $&tf55
 let tf45 = tf4 + 0.25*tc
 meas tran caps4 find v(vcaps) at = $&tf45
 let f1 = (t_smpup - tf1)/1n
 let f3 = (t_smpdn - tf3)/1n
 let f4 = (t_dp9 - tf4)/1n
 let f45 = (t_cc - tf4 - 0.5*tc)/1n
-let f5 = (t_sdo - tf5)/1n
 let ncaps = floor(caps4/1.8 + 0.5)
-echo frame: smp up t1+$&f1 ns, down t3+$&f3 ns, cap 9 t4+$&f4 ns, cmp_clk f4+$&f45 ns, sdo falls t5+$&f5 ns, $&ncaps plates switched
-if abs(f1 - 2.5) > 2 | abs(f3 - 2.5) > 2 | abs(f4 - 2.5) > 2 | abs(f45 - 1.5) > 2 | abs(f5 - 2.5) > 2 | ncaps ne 10 | sdo_before < 0.9
+echo frame: smp up t1+$&f1 ns, down t3+$&f3 ns, cap 9 t4+$&f4 ns, cmp_clk f4+$&f45 ns, sdo $&sdo_before at t1 and $&sdo_after after t5, $&ncaps plates switched
+if abs(f1 - 2.5) > 2 | abs(f3 - 2.5) > 2 | abs(f4 - 2.5) > 2 | abs(f45 - 1.5) > 2 | ncaps ne 10 | sdo_before > 0.9 | sdo_after > 0.9
   echo FAIL test frame timing
   let nfail = nfail + 1
 end
