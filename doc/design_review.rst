@@ -87,9 +87,11 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        the sequencer registers cmp on rdy with a one-hot enable that is stable a half clock
        before.
      - comparator bench: rdy_lag_ns at every corner (row cmp_rdy_lag, at least 1 ns; 1.23 ns at
-       ff_hot); the logic smoke deck (capture on rdy). Pending: the flow's
-       SDC with rdy as a clock and cmp constrained against it, failing on unconstrained
-       registers.
+       ff_hot); the logic smoke deck (capture on rdy); the flow (bench flow: rdy a clock, cmp
+       to settle 1.23 ns before it, every crossing, the captures' clear and cmp_clk's gate
+       timed at the slow and fast corners with a 5 % derate; the script fails on any
+       unconstrained endpoint; cmp into the rdy flops 0.19 ns of setup slack at the slow
+       corner, design note *Sequencer through OpenROAD's stock flow*).
    * - C2
      - A sequencer that clears the previous cap on the rising edge, with the next cap, passes
        every row, energy agreement included (error 12.5 to 14.3 % against 15 %).
