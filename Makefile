@@ -5,6 +5,9 @@
 #                   `signoff run` on each configuration in signoff/ (the README's test command)
 #   make run        convert a few DC inputs at transistor level at tt: input, code, ideal code
 #   make array      regenerate cir/bulrush_array.sp from scripts/gen_array.py
+#   make model-records  the model's long records (1024-code linearity over draws, long spectra)
+#                   at each corner, from the model bench runs of the last signoff run
+#   make plots      the datasheet's plots (doc/*.png) from those records and the power bench
 SHELL := /bin/bash
 PYTHON ?= python3
 NGSPICE ?= ngspice
@@ -15,6 +18,7 @@ all: build
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
 
 build: cosim tester array-check layout
 

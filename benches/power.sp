@@ -61,6 +61,18 @@ while n < 9
   echo "$&n $&te_ns $&c" >> power_codes.txt
   let n = n + 1
 end
+* VREF energy of each measured conversion n = 1..8 ((1.5 + 12n) to (13.5 + 12n) clocks), for the
+* datasheet's energy-per-code plot against the model
+echo "# n e_ref_pJ" > power_vref.txt
+let n = 1
+while n < 9
+  let ta = (1.5 + 12*n)*tc
+  let tb = (13.5 + 12*n)*tc
+  meas tran e_n integ p_ref from=$&ta to=$&tb
+  let e_n_pj = e_n*1e12
+  echo "$&n $&e_n_pj" >> power_vref.txt
+  let n = n + 1
+end
 * bottom plates of the P side on the output grid (tstep), for the early-reset order check
 linearize v(xadc.bp9) v(xadc.bp8) v(xadc.bp7) v(xadc.bp6) v(xadc.bp5) v(xadc.bp4)
 + v(xadc.bp3) v(xadc.bp2) v(xadc.bp1) v(VCM)

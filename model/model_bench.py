@@ -1,0 +1,569 @@
+#!/usr/bin/env python3
+"""Command bench `model` of bulrush-adc: block runs at one corner, then the error model.
+
+signoff runs this once per corner from the project root (or a patched copy's), with
+SIGNOFF_HEADER (models, corner, .temp, vdd/vref/vcm, seed), SIGNOFF_NETLIST (the four cells,
+the array extracted with its C lines), SIGNOFF_DIR (work folder), SIGNOFF_CORNER, SIGNOFF_VDD,
+SIGNOFF_TEMP, SIGNOFF_VREF, SIGNOFF_VCM. Every run below includes that header and netlist:
+
+  power    the whole converter on tests/cases/power_codes.sp, benches/power.sp's own text with
+           its cell includes replaced by the header and netlist (the expensive run, started
+           first, in the background): VREF energy over conversions 1..8 and the codes;
+  unit     one cap_mim_m3_1 unit of the array's size at the corner (benches/model_unit.sp);
+  dacsw    the switch capacitance of each bottom plate (benches/model_dacsw.sp);
+  ron      the sampling switch's on-resistance over the input range (benches/model_ron.sp);
+  cmp      the comparator's integration phase (benches/model_cmp.sp);
+  noise    .noise of the input pair at that bias (benches/model_noise.sp);
+  offset   the comparator's offset, instances with the kit's mismatch on (benches/model_offset.sp).
+
+Then the model (model/bulrush_model.py) prints energy_error_pct, sndr_db, inl_p95_lsb and
+emcs_saving_pct, and every parameter with the run it came from. Any failed run, missing
+measure or unreadable file ends the bench with a message and exit code 1.
+
+By hand: python3 model/model_bench.py with those variables set (see tests/test_model.py's
+helper, or signoff sim signoff/bulrush.toml model --corner tt --out build/signoff/NAME).
+"""
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+import numpy as np  # noqa: E402
+from scipy.integrate import trapezoid  # noqa: E402
+
+import bulrush_model as bm  # noqa: E402
+from benchio import BenchError, check_conversions, read_params, read_table  # noqa: E402
+
+TCLK = 1.0 / 12e6
+FS = 1e6
+N_FFT = 4096
+FIN_BIN = 2039
+AMPLITUDE_DBFS = -0.5
+SNDR_DRAWS = 20
+INL_DRAWS = 1000
+SEED_SNDR = 20261224
+SEED_INL = 20261225
+R_SOURCE = 100.0             # the bench's resistor in front of each input
+RON_LOAD_F = 1e-12           # the on-resistance run's load, small so a weak switch settles
+RON_TEST_A = 10e-6
+RON_DT = 78e-9               # from the test current's start (80 ns into tracking) to the read
+N_POWER_CONV = 8
+GAMMA = 2.0 / 3.0
+DACSW_TW_NS = 62             # window per cap in the charge run
+DACSW_LOAD_F = 20e-15        # each plate's fixed load there: small beside the switch's own charge
+OFFSET_INSTANCES = 6
+OFFSET_RANGE_MV = 60.0       # bisection over +-30 mV (over 4 sigma of the recorded 5.4 mV)
+OFFSET_STEPS = 10            # to 59 uV
+_ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                     r"Timestep too small|no such command|Unable to open|Undefined parameter|"
+                     r"is not a valid .* line|^Too (few|many) parameters|cannot open", re.M)
+
+
+class BenchFail(Exception):
+    pass
+
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise BenchFail("missing %s" % path)
+    with open(path, errors="replace") as f:
+        return f.read()
+
+
+def need_env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchFail("%s is not set: run through signoff (a command bench) or set it by hand" % name)
+    return v
+
+
+def env_float(name):
+    try:
+        return float(need_env(name))
+    except ValueError:
+        raise BenchFail("%s = %r is not a number" % (name, os.environ.get(name)))
+
+
+class Runner:
+    """Writes decks from the templates in benches/ and runs ngspice in the work folder."""
+
+    def __init__(self, root, work, header, netlist):
+        self.root, self.work, self.header, self.netlist = root, work, header, netlist
+        with open(os.path.join(work, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                    "set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '%s' )\n" % root)
+        self.env = dict(os.environ, SPICE_USERINIT_DIR=work)
+
+    def deck(self, template, subs):
+        path = os.path.join(self.root, "benches", template)
+        if not os.path.isfile(path):
+            raise BenchFail("missing deck template %s" % path)
+        text = read_text(path)
+        subs = dict(subs, HEADER=self.header, NETLIST=self.netlist)
+        for k, v in subs.items():
+            text = text.replace("@%s@" % k, str(v))
+        left = re.findall(r"@[A-Z_0-9]+@", text)
+        if left:
+            raise BenchFail("%s: no value for %s" % (template, " ".join(sorted(set(left)))))
+        return text
+
+    def start(self, name, text):
+        sp = os.path.join(self.work, name + ".sp")
+        with open(sp, "w") as f:
+            f.write(text)
+        log = open(os.path.join(self.work, name + ".log"), "w")
+        proc = subprocess.Popen(["ngspice", "-b", sp], cwd=self.work, env=self.env,
+                                stdout=log, stderr=subprocess.STDOUT)
+        return proc, log
+
+    def finish(self, name, proc, log):
+        rc = proc.wait()
+        log.close()
+        text = read_text(os.path.join(self.work, name + ".log"))
+        # a failed measure is no broken run: each deck clears its measures to a value that the
+        # bench rejects or reads as "not found", and checks it
+        bad = [m.group(0).strip() for m in _ERRORS.finditer(text)
+               if not re.match(r"\s*Error: measure\b", text[text.rfind("\n", 0, m.start()) + 1:])]
+        if rc != 0 or bad:
+            raise BenchFail("ngspice run %s failed (exit %d%s); see %s/%s.log"
+                            % (name, rc, ": " + "; ".join(bad[:3]) if bad else "", self.work, name))
+        return text
+
+    def run(self, name, text):
+        return self.finish(name, *self.start(name, text))
+
+
+def echoed(text, key, ncols, run, rows=None):
+    """Rows of numbers from the deck's 'key = a b c' lines."""
+    out = []
+    for line in text.split("\n"):
+        m = re.match(r"^\s*%s\s*=\s*(.*)$" % re.escape(key), line)
+        if not m:
+            continue
+        words = m.group(1).split()
+        try:
+            vals = [float(w) for w in words]
+        except ValueError:
+            raise BenchFail("run %s: unreadable %s line: %r" % (run, key, line))
+        if len(vals) != ncols or not all(math.isfinite(v) for v in vals):
+            raise BenchFail("run %s: %s line needs %d finite numbers: %r" % (run, key, ncols, line))
+        out.append(vals)
+    if not out or (rows is not None and len(out) != rows):
+        raise BenchFail("run %s: %d '%s' lines, expected %s" % (run, len(out), key, rows or "some"))
+    return out
+
+
+# ------------------------------------------------------------------ the power transient
+def power_deck(root, header, netlist, top):
+    """benches/power.sp with its cell includes replaced, saving only what the energy needs."""
+    path = os.path.join(root, "benches", "power.sp")
+    lines = read_text(path).split("\n")
+    cells = [i for i, s in enumerate(lines) if re.match(r"^\.include cir/bulrush_(bootstrap|array|dacsw|comparator)\.sp\s*$", s)]
+    tops = [i for i, s in enumerate(lines) if re.match(r"^\.include cir/bulrush_adc\.sp\s*$", s)]
+    if len(cells) != 4 or len(tops) != 1:
+        raise BenchFail("benches/power.sp no longer includes the four cells and the top as expected")
+    lines[tops[0]] = ".include %s" % top
+    lines = [s for i, s in enumerate(lines) if i not in cells]
+    lines.insert(1, ".include %s\n.include %s" % (header, netlist))
+
+    def statement(start_re):
+        found = [i for i, s in enumerate(lines) if re.match(start_re, s)]
+        if len(found) != 1:
+            raise BenchFail("benches/power.sp: expected one line matching %r" % start_re)
+        i = found[0]
+        j = i + 1
+        while j < len(lines) and lines[j].startswith("+"):
+            j += 1
+        return i, j
+
+    i, j = statement(r"^save ")
+    lines[i:j] = ["save v(vcode) v(EOC) v(VDDA) v(vref_s) v(vcm_s) i(Vdda) i(Vvref) i(Vvcm)"]
+    i, _ = statement(r"^linearize ")
+    _, j = statement(r"^wrdata power_plates")
+    if lines[i - 1].startswith("*"):
+        i -= 1
+    lines[i:j] = []
+    return "\n".join(lines)
+
+
+def top_copy(root, work):
+    """cir/bulrush_adc.sp with $ROOT set (signoff sets it only in plain decks)."""
+    so = os.path.join(root, "build", "cosim", "bulrush_cosim.so")
+    if not os.path.isfile(so):
+        raise BenchFail("missing %s: run make cosim" % so)
+    text = read_text(os.path.join(root, "cir", "bulrush_adc.sp")).replace("$ROOT", root)
+    path = os.path.join(work, "bulrush_adc.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
+def power_result(work):
+    try:
+        rows = read_table(os.path.join(work, "power_energy.txt"), 2, rows=3)
+        codes = check_conversions(read_table(os.path.join(work, "power_codes.txt"), 3), N_POWER_CONV + 1, 13.5)
+    except BenchError as e:
+        raise BenchFail("power run: %s" % e)
+    if [int(r[0]) for r in rows] != [1, 2, 3]:
+        raise BenchFail("power run: energy table must list sources 1, 2, 3")
+    return rows[1][1] * 1e-12 / N_POWER_CONV, codes[1:]
+
+
+# ------------------------------------------------------------------ block runs
+def unit_values(runner, sizes):
+    out = {}
+    for n, (w, l) in enumerate(sizes):
+        text = runner.run("unit%d" % n, runner.deck("model_unit.sp", {"W": w, "L": l}))
+        out[(w, l)] = echoed(text, "unit_c_ff", 1, "unit", rows=1)[0][0] * 1e-15
+        if out[(w, l)] <= 0:
+            raise BenchFail("unit run: capacitance %g" % out[(w, l)])
+    return out
+
+
+def switch_caps(runner, vref, vcm):
+    """C_sw of each cap k = 1..9 (cap 0 never moves in a conversion)."""
+    caps = list(range(9, 0, -1))
+    loads, drives = [], []
+    cl = DACSW_LOAD_F
+    for k in bm.CAPS:
+        loads.append("CLP%d BP%d 0 %.6g\nCLN%d BN%d 0 %.6g" % (k, k, cl, k, k, cl))
+    tw = DACSW_TW_NS
+    for k in bm.CAPS:
+        if k in caps:
+            t0 = (10 - k) * tw
+            dp = "pwl(0 0 %dn 0 %dn {vdd} %dn {vdd} %dn 0)" % (t0 + 2, t0 + 3, t0 + 17, t0 + 18)
+            dn = "pwl(0 0 %dn 0 %dn {vdd} %dn {vdd} %dn 0)" % (t0 + 32, t0 + 33, t0 + 47, t0 + 48)
+        else:
+            dp = dn = "0"
+        drives.append("VDP%d DP%d 0 %s\nVDN%d DN%d 0 %s" % (k, k, dp, k, k, dn))
+    nwin = 10
+    text = runner.run("dacsw", runner.deck("model_dacsw.sp", {
+        "LOADS": "\n".join(loads), "DRIVES": "\n".join(drives), "TW_NS": tw,
+        "TSTOP_NS": nwin * tw, "NWIN": nwin}))
+    q = {int(w): qq * 1e-15 for w, qq in echoed(text, "qwin", 2, "dacsw", rows=nwin)}
+    if sorted(q) != list(range(nwin)) or any(abs(v) > 1e-9 for v in q.values()):
+        raise BenchFail("dacsw run: a window's charge was not measured: %s" % q)
+    base = q[0]
+    c_sw = {}
+    for k in caps:
+        q_sw = q[10 - k] - base - 2 * cl * (vref - vcm)      # two plates, one VREF visit each
+        c_sw[k] = q_sw / 2 / (vref - vcm)
+    return c_sw, base
+
+
+def ron_from_step(dv, i, dt, c):
+    """R with dv = i R (1 - exp(-dt/(R c))): the test current's rise on the load after dt."""
+    limit = i * dt / c                                  # an open switch: the load alone
+    if not 0 < dv < limit:
+        raise BenchFail("ron run: test step %.4g V outside (0, %.4g V)" % (dv, limit))
+    if dv > 0.999 * limit:
+        return math.inf                                 # did not settle: see sampling_switch
+    lo, hi = dv / i, dv / i * 1e6
+    for _ in range(200):
+        r = math.sqrt(lo * hi)
+        if i * r * (1 - math.exp(-dt / (r * c))) < dv:
+            lo = r
+        else:
+            hi = r
+    return math.sqrt(lo * hi)
+
+
+def sampling_switch(runner):
+    text = runner.run("ron", runner.deck("model_ron.sp", {"CL_PF": RON_LOAD_F * 1e12, "I_UA": RON_TEST_A * 1e6}))
+    rows = echoed(text, "ron", 4, "ron", rows=7)
+    lev = np.array([r[0] for r in rows])
+    ron = np.array([ron_from_step(r[1], RON_TEST_A, RON_DT, RON_LOAD_F) for r in rows])
+    ton = np.array([r[2] for r in rows])                # negative: the boost never reached 90 %
+    if not np.any(ton > 0):
+        raise BenchFail("ron run: the boost reached 90 %% of its value at no input level")
+    return lev, ron, ton * 1e-9, np.array([r[3] for r in rows])
+
+
+def bound_open(ron, c_s, t_track):
+    """An on-resistance too large for the run to resolve is taken at the run's bound, the least
+    it can be (so the model's SNDR is then at most what it prints), and only where that bound
+    already leaves the sample unsettled (tau > t_track); anywhere else the run fails."""
+    r_bound = RON_DT / RON_LOAD_F
+    out = np.where(np.isfinite(ron), ron, r_bound)
+    if not np.all(np.isfinite(ron)) and (r_bound + R_SOURCE) * c_s < t_track:
+        raise BenchFail("ron run: an on-resistance above %.0f ohm, too large to read and too small to "
+                        "rule out settling" % r_bound)
+    return out
+
+
+def comparator_pair(netlist_text):
+    """The input pair's device lines (gate on INP or INN) of bulrush_comparator."""
+    _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
+    pair = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5 and w[2] in ("INP", "INN")]
+    if len(pair) != 2:
+        raise BenchFail("bulrush_comparator: expected two devices with their gate on INP/INN, found %d" % len(pair))
+    out = []
+    for w in pair:
+        d, g, s, b, model = w[1:6]
+        if b == s:
+            bulk = "s"
+        elif b.upper() == "VDD":
+            bulk = "vdd"
+        else:
+            raise BenchFail("bulrush_comparator: pair device %s has its bulk on %s" % (w[0], b))
+        out.append((model, " ".join(x for x in w[6:] if "=" in x), bulk))
+    return {dev: out.count(dev) for dev in out}          # a matched pair is one run, counted twice
+
+
+def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
+    text = runner.run("cmp", runner.deck("model_cmp.sp", {"VDD": vdd}))
+    t_int_ns, vs, vd, t_dec_ns, dec = echoed(text, "cmp", 5, "cmp", rows=1)[0]
+    if not (0 < t_int_ns < 20) or not (0 < t_dec_ns < 40) or dec < 0.5 * vdd:
+        raise BenchFail("cmp run: integration phase %.3g ns, RDY %.3g ns, decision %.3g V (0.5 mV input)"
+                        % (t_int_ns, t_dec_ns, dec))
+    t_int = t_int_ns * 1e-9
+    s_in = None
+    gms = []
+    for n, ((model, params, bulk), count) in enumerate(comparator_pair(netlist_text).items()):
+        out = os.path.join(runner.work, "pair_noise%d.txt" % n)
+        if os.path.exists(out):
+            os.remove(out)
+        text = runner.run("noise%d" % n, runner.deck("model_noise.sp", {
+            "VS": "%.6g" % vs, "VD": "%.6g" % vd, "BULK": bulk, "PAIR_MODEL": model,
+            "PAIR_PARAMS": params, "FLO": "%.6g" % flo, "OUTFILE": out}))
+        gm, _ = echoed(text, "pair_op", 2, "noise", rows=1)[0]
+        try:
+            spec = np.array(read_table(out, 2))
+        except BenchError as e:
+            raise BenchFail("noise run: %s" % e)
+        if gm <= 0 or len(spec) < 20 or np.any(spec[:, 1] <= 0):
+            raise BenchFail("noise run: gm %g, %d spectrum points" % (gm, len(spec)))
+        gms += [gm] * count
+        f = spec[:, 0]
+        s = count * spec[:, 1] ** 2
+        s_in = s if s_in is None else s_in + s
+    weight = np.sinc(f * t_int) ** 2
+    sigma = math.sqrt(trapezoid(s_in * weight, f))
+    kt = bm.K_BOLTZMANN * (temp_c + 273.15)
+    hand = math.sqrt(sum(2 * 4 * kt * GAMMA / g for g in gms) / 2 / (2 * t_int))
+    white = float(np.interp(1.0 / (2 * t_int), f, s_in))
+    return {"sigma": sigma, "hand": hand, "t_int": t_int, "vs": vs, "vd": vd, "gm": float(np.mean(gms)),
+            "t_dec": t_dec_ns * 1e-9, "white": white}
+
+
+def comparator_offset(runner):
+    """Offset sigma over instances of the comparator with the kit's mismatch on (bisection)."""
+    n, vr, steps = OFFSET_INSTANCES, OFFSET_RANGE_MV, OFFSET_STEPS
+    ids = range(1, n + 1)
+    inst = "\n".join(".param vos%d = 0\nVip%d inp%d 0 {vcm + vos%d/2}\nVin%d inn%d 0 {vcm - vos%d/2}\n"
+                     "X%d inp%d inn%d clk outp%d outn%d rdy%d vdd 0 bulrush_comparator\nCL%d outp%d 0 5f"
+                     % ((i,) * 15) for i in ids)
+    init = "\n".join("let lo%d = %g\nlet hi%d = %g" % (i, -vr / 2e3, i, vr / 2e3) for i in ids)
+    alter = "\n".join("  let mid%d = (lo%d + hi%d)/2\n  alterparam vos%d = $&mid%d" % ((i,) * 5) for i in ids)
+    decide = "\n".join("  let vddm = -1\n  let od = -100\n  meas tran vddm find v(vdd) at=10n\n"
+                        "  meas tran od find v(outp%d) at=58n\n  if od lt -50\n    echo \"offset_missing = %d\"\n"
+                        "  end\n  if od gt vddm/2\n    let hi%d = mid%d\n"
+                        "  else\n    let lo%d = mid%d\n  end" % ((i,) * 6) for i in ids)
+    report = "\n".join("let off%d = (lo%d + hi%d)/2*1e3\necho \"offset = %d $&off%d\"" % ((i,) * 5) for i in ids)
+    saves = "v(vdd) " + " ".join("v(outp%d)" % i for i in ids)
+    text = read_text(runner.header)
+    if len(re.findall(r"(?m)^\.param MC_MM_SWITCH=0\s*$", text)) != 1:
+        raise BenchFail("header %s: expected one '.param MC_MM_SWITCH=0' line" % runner.header)
+    mm_header = os.path.join(runner.work, "header_mm.spice")
+    with open(mm_header, "w") as f:
+        f.write(re.sub(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text))
+    text = runner.run("offset", runner.deck("model_offset.sp", {
+        "INSTANCES": inst, "INIT": init, "ALTER": alter, "DECIDE": decide, "REPORT": report,
+        "SAVES": saves, "VR_MV": vr / 2, "NSTEP": steps, "MM_HEADER": mm_header}))
+    if re.search(r"(?m)^offset_missing = ", text):
+        raise BenchFail("offset run: a decision was not read")
+    offs = np.array([o for _, o in echoed(text, "offset", 2, "offset", rows=n)])
+    if np.any(np.abs(offs) > 0.99 * vr / 2):
+        raise BenchFail("offset run: an instance's offset lies outside +-%g mV: %s" % (vr / 2, offs))
+    if np.ptp(offs) < vr / 2 ** steps * 4:
+        raise BenchFail("offset run: every instance split at the same input: the mismatch switch took no effect")
+    return float(np.std(offs, ddof=1)) * 1e-3, offs
+
+
+# ------------------------------------------------------------------ the model's figures
+def sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amplitude, phase=0.1, n_fft=N_FFT, fin_bin=FIN_BIN):
+    """Held values of V(TOPP) - V(TOPN) over VREF for the coherent sine (settling and lag)."""
+    n = np.arange(n_fft)
+    fin = fin_bin * FS / n_fft
+
+    def tau(v):
+        return (np.interp(v, lev, ron) + R_SOURCE) * c_s
+
+    held = []
+    for sign in (1.0, -1.0):
+        def v_in(dt, sign=sign):
+            return vcm + sign * amplitude * vref / 2 * np.sin(2 * np.pi * fin * (n / FS + dt) + phase)
+        alpha, beta = bm.track_coefficients(v_in, t_track, tau)
+        held.append(bm.sample_sequence(alpha, beta, vcm))
+    return (held[0] - held[1]) / vref, held
+
+
+def main():
+    root = os.getcwd()
+    header, netlist_path, work = need_env("SIGNOFF_HEADER"), need_env("SIGNOFF_NETLIST"), need_env("SIGNOFF_DIR")
+    corner = need_env("SIGNOFF_CORNER")
+    vdd, temp = env_float("SIGNOFF_VDD"), env_float("SIGNOFF_TEMP")
+    vref, vcm = env_float("SIGNOFF_VREF"), env_float("SIGNOFF_VCM")
+    for p in (header, netlist_path):
+        if not os.path.isfile(p):
+            raise BenchFail("missing %s" % p)
+    os.makedirs(work, exist_ok=True)
+    netlist_text = read_text(netlist_path)
+    try:
+        netlist = bm.ArrayNetlist.parse(netlist_text)
+    except bm.ModelError as e:
+        raise BenchFail("netlist %s: %s" % (netlist_path, e))
+    runner = Runner(root, work, header, netlist_path)
+    at = "at %s" % corner
+
+    # the expensive run first, in the background
+    power = runner.start("power", power_deck(root, header, netlist_path, top_copy(root, work)))
+    try:
+        unit_c = unit_values(runner, netlist.unit_sizes())
+        cu = float(np.mean(list(unit_c.values())))
+        c_sw, q_idle = switch_caps(runner, vref, vcm)
+        array = bm.Array(netlist, unit_c, c_sw)
+        c_s = float(np.mean(array.sampled_c()))
+        lev, ron, ton, boost = sampling_switch(runner)
+        flo = FS / N_FFT
+        cmp = comparator_noise(runner, netlist_text, vdd, temp, flo)
+        sigma_os, offs = comparator_offset(runner)
+    except BaseException:
+        power[0].kill()
+        power[0].wait()
+        raise
+    runner.finish("power", *power)
+    e_tr, codes = power_result(work)
+
+    # ---- energy: the same codes as the transistors, the sequencer's EMCS
+    schur = array.schur()
+    e_model = float(np.mean([bm.conversion_energy(schur, c, vref, vcm, "emcs") for c in codes]))
+    cuv = cu * vref ** 2
+    err = abs(e_model - e_tr) / e_tr * 100
+    all_codes = range(2 ** bm.N_BITS)
+    e_emcs = bm.average_energy(schur, all_codes, vref, vcm, "emcs")
+    e_mcs = bm.average_energy(schur, all_codes, vref, vcm, "mcs")
+    ideal = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).schur()
+    e_ideal = float(np.mean([bm.conversion_energy(ideal, c, 1.0, 0.5, "emcs") for c in codes]))
+
+    # ---- sampling and decisions
+    t_track = 2 * TCLK - float(ton[ton > 0].max())     # where the boost was found at all
+    open_at = lev[~np.isfinite(ron)]
+    ron = bound_open(ron, c_s, t_track)
+    amp = 10 ** (AMPLITUDE_DBFS / 20)
+    x_s, held = sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amp)
+    ph = 2 * np.pi * FIN_BIN * np.arange(N_FFT) / N_FFT
+    basis = np.stack([np.sin(ph), np.cos(ph), np.ones(N_FFT)], axis=1)
+    fit = basis @ np.linalg.lstsq(basis, x_s, rcond=None)[0]
+    settle_err_lsb = float(np.abs(x_s - fit).max() * 512)          # what no gain, phase or DC removes
+    kt = bm.K_BOLTZMANN * (temp + 273.15)
+    ktc = math.sqrt(kt / c_s)
+    sigma_n = cmp["sigma"]
+    w_nom = array.weights()[0]
+    rng = np.random.default_rng(SEED_SNDR)
+    sndrs = []
+    for _ in range(SNDR_DRAWS):
+        w = array.weights(array.draw(1, bm.A_MIM_REF, rng))[0]
+        os_ = rng.standard_normal() * sigma_os / vref
+        noise = rng.standard_normal((N_FFT, bm.N_BITS)) * sigma_n / vref
+        x = x_s + rng.standard_normal(N_FFT) * math.sqrt(2) * ktc / vref
+        sndrs.append(bm.sndr_db(bm.convert(x, w, os_, noise), FIN_BIN))
+    sndr = bm.worst(sndrs, higher_is_better=True)
+    sndr_nom = bm.sndr_db(bm.convert(x_s, w_nom), FIN_BIN)
+
+    def inl_p95(a_mim, seed):
+        rng = np.random.default_rng(seed)
+        peaks = []
+        for _ in range(INL_DRAWS // 250):
+            peaks.append(bm.peak_inl(array.weights(array.draw(250, a_mim, rng))))
+        peaks = np.concatenate(peaks)
+        return bm.percentile(peaks, 95), peaks
+
+    inl95, peaks = inl_p95(bm.A_MIM_REF, SEED_INL)
+    inl95_047, _ = inl_p95(bm.A_MIM_COMBINED, SEED_INL)
+    inl_nom = float(bm.peak_inl(w_nom[None])[0])
+    model_codes = bm.convert(np.array([read_params(os.path.join(root, "tests", "cases", "power_codes.sp"))
+                                       ["pw_x%d" % i] for i in range(1, N_POWER_CONV + 1)]), w_nom)
+
+    # ---- print: parameters with their runs, then the four figures
+    def p(name, value, fmt, src):
+        print(("%s = " + fmt + "  # %s") % (name, value, src))
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("# bulrush-adc model at %s (vdd %.2f V, %g C, VREF %.2f V, VCM %.2f V)" % (corner, vdd, temp, vref, vcm))
+    for name, v in (("vdd_v", vdd), ("temp_c", temp), ("vref_v", vref), ("vcm_v", vcm)):
+        p(name, v, "%g", "the corner %s (signoff's environment)" % corner)
+    for (w_um, l_um), c in sorted(unit_c.items()):
+        p("unit_c_ff", c * 1e15, "%.4f", "cap_mim_m3_1 w=%g l=%g, one-unit AC run %s" % (w_um, l_um, at))
+    groups = netlist.group_units()
+    print("# array: %d units, %s" % (len(netlist.units), " ".join(
+        "%d/%d" % (groups.get(("TOPP", "BP%d" % k), 0), groups.get(("TOPN", "BN%d" % k), 0)) for k in bm.CAPS)))
+    c_tb = sum(netlist.parasitic("TOPP", b) for b in bm.DRIVEN)
+    p("c_top_gnd_ff", netlist.parasitic("TOPP", "0") * 1e15, "%.1f", "TOPP to VSS and substrate, extracted C lines")
+    p("c_top_topn_ff", netlist.parasitic("TOPP", "TOPN") * 1e15, "%.1f", "TOPP to TOPN, extracted C lines")
+    p("c_top_plates_ff", c_tb * 1e15, "%.1f", "TOPP to the bottom plates besides the units (part of the weights), extracted")
+    p("c_sampled_pf", c_s * 1e12, "%.4f", "top plate in tracking, extracted array %s" % at)
+    p("c_bp9_gnd_ff", netlist.parasitic("BP9", "0") * 1e15, "%.1f", "extracted C lines")
+    p("c_bp8_bp9_ff", netlist.parasitic("BP8", "BP9") * 1e15, "%.1f", "extracted C lines")
+    for k in sorted(c_sw, reverse=True):
+        p("c_sw%d_ff" % k, c_sw[k] * 1e15, "%.2f", "dacsw charge run %s (VREF charge a plate visit / (VREF-VCM))" % at)
+    p("q_idle_fc", q_idle * 1e15, "%.3f", "dacsw charge run %s, window with nothing moving" % at)
+    for v, r in zip(lev, ron):
+        p("ron_%02d_ohm" % round(v * 10), r, "%.1f", "bootstrap transient %s, IN = %.1f V" % (at, v))
+    p("ron_max_ohm", ron.max(), "%.1f", "bootstrap transient %s" % at)
+    if open_at.size:
+        print("# the switch did not settle the test step at IN = %s V: Ron there is at least %.0f ohm, "
+              "so sndr_db is at most what is printed" % (" ".join("%.1f" % v for v in open_at), RON_DT / RON_LOAD_F))
+    p("boost_min_v", boost.min(), "%.3f", "bootstrap transient %s, g - IN 75 ns into tracking" % at)
+    p("t_on_ns", ton[ton > 0].max() * 1e9, "%.2f", "bootstrap transient %s, SMP to 90 %% of the boost" % at)
+    if np.any(ton <= 0):
+        print("# the boost never reached 90 %% of its value at IN = %s V (gate below the input there)"
+              % " ".join("%.1f" % v for v in lev[ton <= 0]))
+    p("t_track_ns", t_track * 1e9, "%.2f", "two clocks less t_on")
+    p("tau_max_ns", (ron.max() + R_SOURCE) * c_s * 1e9, "%.3f", "(ron_max + 100 ohm) x c_sampled")
+    p("settle_err_max_lsb", settle_err_lsb, "%.3f", "sampled sine less its best-fit sine (amplitude, phase, DC): settling and signal-dependent lag")
+    p("ktc_uv", ktc * 1e6, "%.1f", "sqrt(kT/C_sampled), each side")
+    p("cmp_t_int_ns", cmp["t_int"] * 1e9, "%.3f", "comparator transient %s, CLK to mean(XP,XN) = VDD/4" % at)
+    p("cmp_t_dec_ns", cmp["t_dec"] * 1e9, "%.3f", "comparator transient %s, CLK to RDY at 0.5 mV" % at)
+    p("cmp_vs_int_v", cmp["vs"], "%.3f", "comparator transient %s, tail node mean over T_int" % at)
+    p("pair_gm_us", cmp["gm"] * 1e6, "%.1f", "input pair operating point %s at the integration bias" % at)
+    p("cmp_noise_density_nv", math.sqrt(cmp["white"]) * 1e9, "%.2f", ".noise %s, pair input-referred at 1/(2 T_int), nV/sqrt(Hz)" % at)
+    p("cmp_noise_uv", sigma_n * 1e6, "%.1f", ".noise of the pair %s over sinc^2(f T_int) from fs/4096 (estimate)" % at)
+    p("cmp_noise_hand_uv", cmp["hand"] * 1e6, "%.1f", "hand estimate 4 gamma kT/(gm T_int), pair thermal only")
+    p("cmp_offset_sigma_mv", sigma_os * 1e3, "%.2f", "%d comparator instances, kit mismatch on, %s; static: "
+      "removed by the endpoint fit, DC in the spectrum (values %s mV)" % (OFFSET_INSTANCES, at, " ".join("%.1f" % (o,) for o in offs)))
+    p("a_mim_pct_um", bm.A_MIM_REF * 100, "%.2f", "SkyWater SKY130 device models, cap_mim_m3_1 local mismatch "
+      "(reference set); combined set 0.47 %*um")
+    p("sigma_unit_pct", bm.A_MIM_REF / math.sqrt(netlist.units[0][2] * netlist.units[0][3]) * 100, "%.3f", "A/sqrt(W L)")
+    print("# transistor codes %s; the model's nominal array gives %s for the same inputs"
+          % (" ".join(map(str, codes)), " ".join(map(str, model_codes))))
+    p("e_vref_tr_pj", e_tr * 1e12, "%.4f", "power transient %s, conversions 1..8" % at)
+    p("e_vref_tr_cu", e_tr / cuv, "%.1f", "the same in Cu*VREF^2 (Cu = unit_c at this corner)")
+    p("e_vref_model_pj", e_model * 1e12, "%.4f", "model, EMCS reset first, same codes")
+    p("e_vref_model_cu", e_model / cuv, "%.1f", "the same in Cu*VREF^2")
+    p("e_vref_ideal_cu", e_ideal, "%.1f", "ideal array, same codes")
+    p("e_emcs_all_cu", e_emcs / cuv, "%.1f", "model, all 1024 codes")
+    p("e_mcs_all_cu", e_mcs / cuv, "%.1f", "model, all 1024 codes, plain MCS")
+    p("sndr_nominal_db", sndr_nom, "%.2f", "no mismatch, no noise: settling, lag and quantisation")
+    p("sndr_best_db", max(sndrs), "%.2f", "best of the %d draws" % SNDR_DRAWS)
+    p("inl_nominal_lsb", inl_nom, "%.3f", "no mismatch")
+    p("inl_p95_047_lsb", inl95_047, "%.3f", "comparison only: the combined set's 0.47 %*um")
+    p("inl_median_lsb", float(np.median(peaks)), "%.3f", "%d draws, 2.8 %%*um" % INL_DRAWS)
+    print("# CPU of the block runs %s: %.0f s (children)" % (at, cpu.ru_utime + cpu.ru_stime))
+    bm_fig = [("energy_error_pct", err, "%.2f"), ("sndr_db", sndr, "%.2f"), ("inl_p95_lsb", inl95, "%.3f"),
+              ("emcs_saving_pct", (1 - e_emcs / e_mcs) * 100, "%.2f")]
+    for name, v, fmt in bm_fig:
+        print(("%s = " + fmt) % (name, v))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchFail, bm.ModelError) as e:
+        print("model bench: error: %s" % e, file=sys.stderr)
+        sys.exit(1)

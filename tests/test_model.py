@@ -1,0 +1,233 @@
+"""Known-answer tests of the error model (model/bulrush_model.py) and its bench's readers."""
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import bulrush_model as bm  # noqa: E402
+import model_bench as mb  # noqa: E402
+
+ALL = range(1024)
+
+
+def ideal_schur():
+    return bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).schur()
+
+
+def small_netlist(extra=""):
+    """An extracted-like array: units one by one, a dummy, C lines, the substrate's resistors."""
+    lines = [".subckt bulrush_array TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0"
+             " BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 VSS", "X0 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2.1 w=2.1"]
+    n = 1
+    for k in bm.CAPS:
+        for side, top in (("P", "TOPP"), ("N", "TOPN")):
+            for _ in range(2 ** (k - 1) if k else 1):
+                lines.append("X%d %s B%s%d sky130_fd_pr__cap_mim_m3_1 l=2.1 w=2.1" % (n, top, side, k))
+                n += 1
+    lines += ["Cw0 TOPP VSS 100f", "Cw1 TOPN untied_substrate 1.0e-13", "Cw2 BP9 untied_substrate 200f",
+              "Cw3 BN9 VSS 200f", "Rfloat0 untied_substrate 0 1e15"]
+    return "\n".join(lines) + "\n" + extra + ".ends bulrush_array\n"
+
+
+class Energy(unittest.TestCase):
+    """The plan's and the method paper's figures on the ideal array (Cu = VREF = 1)."""
+
+    def test_emcs_reset_first_and_mcs(self):
+        s = ideal_schur()
+        self.assertAlmostEqual(bm.average_energy(s, ALL, 1.0, 0.5, "emcs_paper"), 148.8, delta=0.1)
+        self.assertAlmostEqual(bm.average_energy(s, ALL, 1.0, 0.5, "mcs"), 170.2, delta=0.1)
+        # the sequencer also resets cap 1 after a disagreeing tenth decision
+        self.assertAlmostEqual(bm.average_energy(s, ALL, 1.0, 0.5, "emcs"), 149.0, delta=0.1)
+        saving = 1 - bm.average_energy(s, ALL, 1.0, 0.5, "emcs_paper") / bm.average_energy(s, ALL, 1.0, 0.5, "mcs")
+        self.assertAlmostEqual(saving * 100, 12.5, delta=0.1)
+
+    def test_reset_with_the_next_cap_saves_nothing(self):
+        s = ideal_schur()
+        merged = bm.average_energy(s, ALL, 1.0, 0.5, "emcs_merged")
+        self.assertAlmostEqual(merged / bm.average_energy(s, ALL, 1.0, 0.5, "mcs"), 1.0, delta=1e-9)
+
+    def test_first_move_is_eq1(self):
+        # section II eq. 1 on a 2 x 512 array: cap 9 (256 units) to VREF costs (1/2 - 1/4) * 256 = 64
+        s = ideal_schur()
+        e = bm.conversion_energy(s, 0b1000000000, 1.0, 0.5, "emcs")
+        first = s @ (bm.plate_voltages(bm.conversion_events(512, "emcs")[0], 1.0, 0.5) - 0.5)
+        self.assertAlmostEqual(float(first[bm.DRIVEN.index("BN9")]), 64.0, places=6)
+        self.assertGreater(e, 64.0)
+
+    def test_ground_parasitic_costs_its_charge(self):
+        # 10 units from BP9 and from BN9 to ground: one of them visits VREF a conversion,
+        # 10 * (VREF - VCM) * VREF = 5 more Cu*VREF^2 on every code
+        plain = ideal_schur()
+        arr = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}, c_sw={9: 10.0})
+        for code in (0, 300, 511, 512, 1023):
+            d = bm.conversion_energy(arr.schur(), code, 1.0, 0.5) - bm.conversion_energy(plain, code, 1.0, 0.5)
+            self.assertAlmostEqual(d, 5.0, places=6)
+
+
+class Netlist(unittest.TestCase):
+    def test_parse_extracted_form(self):
+        nl = bm.ArrayNetlist.parse(small_netlist())
+        self.assertEqual(len(nl.units), 1024)                   # the dummy is dropped
+        self.assertEqual(nl.group_units()[("TOPP", "BP9")], 256)
+        self.assertEqual(nl.floating_extra, ["untied_substrate"])  # 1e15 ohm ties nothing
+        self.assertAlmostEqual(nl.parasitic("TOPP", "0"), 100e-15)
+
+    def test_tied_substrate_is_ground(self):
+        nl = bm.ArrayNetlist.parse(small_netlist("Rsubstrate untied_substrate 0 1m\n"))
+        self.assertEqual(nl.floating_extra, [])
+        self.assertAlmostEqual(nl.parasitic("BP9", "0"), 200e-15)
+
+    def test_floating_net_conserves_charge(self):
+        # a floating substrate in series: TOPN to ground through 100 fF + 200 fF ... BP9, so the
+        # weights differ from a grounded substrate's
+        cu = {(2.1, 2.1): 10e-15}
+        w_float = bm.Array(bm.ArrayNetlist.parse(small_netlist()), cu).weights()[0]
+        w_tied = bm.Array(bm.ArrayNetlist.parse(small_netlist("Rsubstrate untied_substrate 0 1m\n")), cu).weights()[0]
+        self.assertFalse(np.allclose(w_float, w_tied))
+
+    def test_top_parasitic_scales_weights(self):
+        cu = {(2.1, 2.1): 10e-15}
+        nl = bm.ArrayNetlist.parse(small_netlist("Rsubstrate untied_substrate 0 1m\n"))
+        w = bm.Array(nl, cu).weights()[0]
+        # TOPP sees 100 fF, TOPN 100 fF, to ground: each side's weight is C_k / (C_T + 100 fF)
+        self.assertAlmostEqual(w[0], 2560e-15 / (5120e-15 + 100e-15), places=9)
+
+    def test_netlist_without_array_fails(self):
+        with self.assertRaises(bm.ModelError):
+            bm.ArrayNetlist.parse(".subckt bulrush_dacsw A B\n.ends bulrush_dacsw\n")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(bm.ModelError):
+            bm.ArrayNetlist.parse(small_netlist("Cw9 TOPP BP1 lots\n"))
+        with self.assertRaises(bm.ModelError):
+            bm.ArrayNetlist.parse(small_netlist("L1 TOPP BP1 1n\n"))
+
+    def test_missing_plate_fails(self):
+        text = "\n".join(s for s in small_netlist().split("\n") if " BP3 " not in s)
+        with self.assertRaises(bm.ModelError):
+            bm.ArrayNetlist.parse(text)
+
+
+class Codes(unittest.TestCase):
+    def test_ideal_weights_give_ideal_codes(self):
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).weights()[0]
+        x = np.random.default_rng(3).uniform(-1, 1, 20000)
+        for scheme in ("emcs", "mcs"):
+            self.assertTrue(np.array_equal(bm.convert(x, w, scheme=scheme), bm.ideal_codes(x)))
+
+    def test_offset_shifts_codes_the_right_way(self):
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).weights()[0]
+        x = np.array([0.1])
+        # a positive input-referred offset adds to the input: one LSB of it raises the code by one
+        self.assertEqual(int(bm.convert(x, w, v_os=1 / 512)[0]), int(bm.ideal_codes(x)[0]) + 1)
+
+    def test_ideal_quantiser_sndr(self):
+        x = bm.coherent_sine(4096, 2039, 1 - 2 ** -11)
+        self.assertAlmostEqual(bm.sndr_db(bm.ideal_codes(x), 2039), 61.96, delta=0.1)
+        x = bm.coherent_sine(4096, 2039, 10 ** (-0.5 / 20))
+        self.assertAlmostEqual(bm.sndr_db(bm.ideal_codes(x), 2039), 61.46, delta=0.1)
+
+    def test_parabola_inl(self):
+        c = np.arange(1, 1024)
+        s = (c - 1) / 1022.0
+        for peak in (0.7, -0.4):
+            t = c / 512.0 - 1 + peak * 4 * s * (1 - s) / 512.0
+            dnl, inl = bm.transition_inl(t[None])
+            self.assertAlmostEqual(float(inl[0, 511]), peak, delta=0.01)
+            self.assertAlmostEqual(float(np.abs(inl).max()), abs(peak), delta=0.01)
+
+    def test_ideal_array_has_no_inl(self):
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).weights()
+        dnl, inl = bm.inl_dnl(w)
+        self.assertLess(np.abs(inl).max(), 1e-9)
+        self.assertLess(np.abs(dnl).max(), 1e-9)
+
+    def test_big_msb_gives_its_mid_code_step(self):
+        # cap 9 one unit too large (MCS): codes 511 and 512, either side of the first
+        # decision, each span two LSB, a DNL of +1
+        w = bm.Array(bm.ideal_netlist({k: (2 ** (k - 1) if k else 1) + (1 if k == 9 else 0) for k in bm.CAPS}),
+                     {(1.0, 1.0): 1.0}).weights()
+        dnl, _ = bm.inl_dnl(w, "mcs")
+        self.assertTrue(np.allclose(dnl[0, 510:512], 1.0, atol=0.05))
+        self.assertLess(float(np.abs(np.delete(dnl[0], [510, 511])).max()), 0.05)
+
+
+class Sampling(unittest.TestCase):
+    def test_constant_input_settles_exponentially(self):
+        tau, t = 2e-9, 10e-9
+        a, b = bm.track_coefficients(lambda dt: np.full(3, 0.8), t, lambda v: np.full_like(v, tau))
+        self.assertTrue(np.allclose(a, math.exp(-t / tau)))
+        self.assertTrue(np.allclose(b, 0.8 * (1 - math.exp(-t / tau))))
+
+    def test_ramp_lags_by_tau(self):
+        tau, slope = 2e-9, 1e6                                        # 1 V/us
+        a, b = bm.track_coefficients(lambda dt: np.array([0.5 + slope * dt]), 200e-9,
+                                     lambda v: np.full_like(v, tau))
+        self.assertLess(float(a[0]), 1e-20)                           # the start is forgotten
+        self.assertAlmostEqual(float(b[0]), 0.5 - slope * tau, places=6)  # and the ramp lags by tau
+
+
+class Worst(unittest.TestCase):
+    def test_order_does_not_matter(self):
+        draws = [58.1, 57.2, 60.3, 56.9, 59.0]
+        self.assertEqual(bm.worst(draws, True), 56.9)
+        self.assertEqual(bm.worst(draws[::-1], True), 56.9)
+        self.assertEqual(bm.worst([0.3, 0.9, 0.1], False), bm.worst([0.1, 0.9, 0.3], False))
+
+    def test_worse_of_two_corners(self):
+        self.assertEqual(bm.worst([59.3, 57.8], True), 57.8)     # sndr: the lower
+        self.assertEqual(bm.worst([57.8, 59.3], True), 57.8)
+        self.assertEqual(bm.worst([0.26, 0.31], False), 0.31)    # INL: the larger
+
+    def test_nan_or_nothing_fails(self):
+        with self.assertRaises(bm.ModelError):
+            bm.worst([58.0, float("nan")], True)
+        with self.assertRaises(bm.ModelError):
+            bm.worst([], True)
+
+
+class BenchInputs(unittest.TestCase):
+    def test_log_without_the_measure_fails(self):
+        with self.assertRaises(mb.BenchFail):
+            mb.echoed("unit_c_ff = 10.1\n", "ron", 4, "ron", rows=7)
+        with self.assertRaises(mb.BenchFail):
+            mb.echoed("ron = 0.0 198 nan 1.4\n", "ron", 4, "ron")
+        self.assertEqual(mb.echoed("x\nqwin = 1 2.5\n", "qwin", 2, "dacsw"), [[1.0, 2.5]])
+
+    def test_missing_power_files_fail(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(mb.BenchFail):
+                mb.power_result(d)
+            with open(os.path.join(d, "power_energy.txt"), "w") as f:
+                f.write("1 49.9\n2 31.5\n3 -0.1\n")
+            with open(os.path.join(d, "power_codes.txt"), "w") as f:
+                f.write("0 1126.5 512\n1 2126.5 14\n")               # conversions missing
+            with self.assertRaises(mb.BenchFail):
+                mb.power_result(d)
+
+    def test_power_deck_keeps_the_bench_and_drops_the_cells(self):
+        text = mb.power_deck(ROOT, "/h.spice", "/n.spice", "/w/bulrush_adc.sp")
+        self.assertIn(".include /h.spice", text)
+        self.assertIn(".include /w/bulrush_adc.sp", text)
+        self.assertNotIn("cir/bulrush_", text)
+        self.assertNotIn("wrdata power_plates", text)
+        self.assertIn("echo \"2 $&e_ref_pj\" >> power_energy.txt", text)
+
+    def test_bench_without_environment_fails(self):
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+        done = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model_bench.py")], cwd=ROOT,
+                              env=env, capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("SIGNOFF_HEADER", done.stderr)
+        self.assertNotIn(" = ", done.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()

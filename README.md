@@ -30,9 +30,11 @@ is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator
 | `cir/bulrush_adc.sp` | top level: the four cells, the bridges and the sequencer's d_cosim instance |
 | `rtl/bulrush_seq.sv`, `rtl/bulrush_cosim.v` | sequencer (EMCS with early reset on RDY, code output, power-down, test mode) and its d_cosim wrapper |
 | `benches/` | ngspice decks and the scripts that turn their output into figures; `benches/tester/` the test-mode bench's tester |
+| `model/` | the error model (`bulrush_model.py`: switching energy, MiM mismatch, comparator offset and noise, sampling settling, quantisation) and its command bench (`model_bench.py`), which simulates the four blocks at each corner and feeds the model |
+| `flow/` | the sequencer through OpenROAD's stock flow on sky130_fd_sc_hd: `config.mk`, `constraint.sdc`, `run_flow.sh` (routing violations and 5 %-derated slacks at the slow and fast corners) |
 | `signoff/` | sign-off configurations (`bulrush.toml`, the converter, kind models, with the extracted array; `bulrush_array.toml`, the drawn array alone, kind analog), the locked limits, `pending` |
-| `tests/` | unit tests of the bench scripts, logic smoke benches, `cases/` (the project's test inputs), `faults/` (planted faults, deliberate test bugs applied to a copy by signoff) |
-| `doc/` | design review table, design notes, the layout's picture (`doc/bulrush_array.png`, made by `scripts/layout_png.py`) |
+| `tests/` | unit tests of the bench scripts and the model, `logic/` (the sequencer's Verilator self-checking bench and Icarus reset test), logic smoke benches, `cases/` (the project's test inputs), `faults/` (planted faults, deliberate test bugs applied to a copy by signoff) |
+| `doc/` | the datasheet (`datasheet.md`), design review table, design notes, the datasheet's plots and the layout's picture (PNG, each made by a committed script in `scripts/`) |
 
 ## Use
 
@@ -48,7 +50,8 @@ samples where matching matters, and holds each figure to the specification. Its 
 verdict: **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that every failure stands on
 the pending list `signoff/pending`, which CI prints. Also used: ngspice 45 with XSPICE d_cosim,
 Verilator, Icarus Verilog, Magic, Netgen and KLayout (through signoff's DRC, LVS and
-extraction), the SKY130 kit under `$PDK_ROOT`, Python 3.
+extraction), Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit
+under `$PDK_ROOT`, Python 3 with numpy, scipy and matplotlib (`.ci/run` installs them).
 
 ## Results
 

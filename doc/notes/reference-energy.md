@@ -7,9 +7,9 @@ gain error). VREF delivered 2.386 pJ a conversion, **163.6 Cu·VREF²** (Cu = 10
 analog_power 8.11 uW (VDDA 5.73 pJ, VREF 2.39 pJ, VCM 0 a conversion); reset_lead_ns 35 ns over
 33 early resets: every reset plate reached VCM at least 35 ns before the next cap left it.
 
-**Ideal array on the same codes** (`python3 scripts/ideal_energy.py 31 996 197 817 356 657 466
-590`, charge conservation, no parasitics, reset first): EMCS 148.0, plain MCS 169.4 Cu·VREF².
-Over all 1024 codes the same script gives 149.0 and 170.2, the plan's 148.8 and 170.2 (the
+**Ideal array on the same codes** (the error model's ideal array, `conversion_energy` in model/bulrush_model.py, codes 31 996
+197 817 356 657 466 590: charge conservation, no parasitics, reset first): EMCS 148.0, plain MCS 169.4 Cu·VREF².
+Over all 1024 codes the same model gives 149.0 and 170.2, the plan's 148.8 and 170.2 (the
 0.2 is the reset of cap 1 after a disagreeing tenth decision, which the sequencer also makes).
 
 **Reading:** the transistors draw 10.5 % more than ideal EMCS and 3.4 % less than ideal MCS. The
