@@ -46,8 +46,9 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - The model takes 2.8 %·um/sqrt(W·L). The kit's model set that sign-off loads draws
        0.47 %·um (design note *The kit's two MiM mismatch coefficients*), so the transistor
        samples are the tighter case.
-     - pending: the model's inl_yield row; now the mismatch samples of dc_linearity_tt and
-       testmode_carry_mismatch.
+     - the model bench at every corner (row inl_yield: peak INL at the 95th percentile of
+       1000 draws at 2.8 %·um, 0.25 to 0.26 LSB; 0.06 LSB at 0.47 %·um, printed beside it);
+       the mismatch samples of dc_linearity_tt and testmode_carry_mismatch (0.47 %·um).
    * - R5
      - The test-mode figure's reference (511 -> 512) carries no capacitor, so it cannot show the
        test mode working with a capacitor moving.
@@ -72,7 +73,8 @@ built yet; it stands on the list ``signoff/pending`` until it is.
      - minor
      - The early reset has 32 ns.
      - power bench: reset_lead_ns (row early_reset_order) and the reference energy per
-       conversion; the model's comparison is pending.
+       conversion; the model bench's comparison of that energy with the model's on the same
+       codes (row energy_agreement, under 1 % at every corner).
    * - R8
      - The CI budget assumed one wave of runs.
      - minor

@@ -20,8 +20,9 @@ Then the model (model/bulrush_model.py) prints energy_error_pct, sndr_db, inl_p9
 emcs_saving_pct, and every parameter with the run it came from. Any failed run, missing
 measure or unreadable file ends the bench with a message and exit code 1.
 
-By hand: python3 model/model_bench.py with those variables set (see tests/test_model.py's
-helper, or signoff sim signoff/bulrush.toml model --corner tt --out build/signoff/NAME).
+By hand: signoff sim signoff/bulrush.toml model --corner tt --out build/signoff/NAME, or
+python3 model/model_bench.py from the project root with those variables set (a run folder's
+header.spice and cells.spice serve).
 """
 import math
 import os

@@ -160,17 +160,17 @@ def record(run_dir, out_root):
 
 
 def main():
+    """Records every run given; a bad or missing input ends with a message and exit code 1."""
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("runs", nargs="+")
     ap.add_argument("--out", default="build/model_records")
     a = ap.parse_args()
-    for run in a.runs:
-        record(run, a.out)
+    try:
+        for run in a.runs:
+            record(run, a.out)
+    except (RecordError, bm.ModelError) as e:
+        sys.exit("records: error: %s" % e)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RecordError, bm.ModelError) as e:
-        print("records: error: %s" % e, file=sys.stderr)
-        sys.exit(1)
+    main()
