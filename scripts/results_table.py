@@ -95,7 +95,14 @@ def rows(report_path, config, specs, own):
         if s.get("samples"):
             corners += " + %d mismatch samples" % s["samples"]
         it = items.get(name)
-        if it is None:
+        stretch = [n for n in rep["checks"]["spec"].get("notes", [])
+                   if n.startswith("stretch row %s, " % name)]
+        if it is None and stretch:
+            m = re.match(r"stretch row \S+, (met|missed) on the \w+: (.*)$", stretch[0])
+            if not m:
+                sys.exit("results_table: unparsed note %r" % stretch[0])
+            text, status = m.group(2), {"met": "met", "missed": "not met"}[m.group(1)]
+        elif it is None:
             text, status = "not run", "not built"
         else:
             text = it["text"]

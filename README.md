@@ -43,6 +43,9 @@ is synthesisable SystemVerilog, run inside ngspice through d_cosim and Verilator
     make run        # converts four DC inputs at transistor level at tt (plain ngspice, the
                     # schematic array without its wiring): input, code, ideal code
     make test       # the test command: unit tests, logic smoke decks, then signoff run on each configuration
+    make model-records   # the model's long records (10,000 draws, 65,536-point spectra) at each
+                    # corner, from the model bench folders of the last signoff run
+    make plots RUN=...   # the datasheet's plots from those records (names the run on each plot)
 
 `make test` needs the project's sign-off command, **`signoff`**, installed on this kind of
 machine; it runs the benches at the corners tt, ss_cold and ff_hot, with fixed-seed mismatch
@@ -60,12 +63,12 @@ array's own row. "Transistors, extracted array": the bootstrap switches, the swi
 comparator as hand-written SPICE, the array as Magic's capacitance extraction of its drawn layout,
 the sequencer in d_cosim, one ngspice transient a figure. "Block bench": one cell with bench-side
 loads. The table is the output of `scripts/results_table.py` on the run named below it; rows not
-built yet stand on `signoff/pending` with their reasons.
+met stand on `signoff/pending` with their reasons.
 
 Mismatch: the samples of dc_linearity_tt and testmode_carry_mismatch draw cap_mim_m3_1 mismatch
 from the kit's combined model set that sign-off loads, 0.47 %·um (0.21 % a unit), six times
 tighter than the reference model's 2.8 %·um: they are the optimistic case for the array. The
-error model (not built yet) takes 2.8 %·um, the pessimistic one.
+error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.47 %·um beside it.
 
 | Row | Limit | Figure | Corners | From | Status |
 |---|---|---|---|---|---|
@@ -76,18 +79,18 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 | powerdown_current | <= 2 uA | 0.2629 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2629 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | testmode_carry | <= 1 LSB | 0 LSB (at most 1) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | testmode_carry_mismatch | <= 1 LSB | 0.125 LSB (at most 1) at tt sample 2; 5 values from 0 to 0.125 | tt + 5 mismatch samples | transistors, extracted array | met |
-| energy_agreement | <= 15 % | - | tt, ss_cold, ff_hot | model | not built |
-| sndr | >= 55 dB | - | tt, ss_cold, ff_hot | model | not built |
-| inl_yield | <= 1 LSB | - | tt, ss_cold, ff_hot | model | not built |
-| emcs_saving | >= 8 % (stretch) | not run | tt, ss_cold, ff_hot | model | not built |
-| logic_bench | <= 0  | - | tt | logic | not built |
-| logic_reset | <= 0  | - | tt | logic | not built |
-| flow_routed | <= 0  | - | tt | logic | not built |
-| flow_derate | >= 5 % | - | tt | logic | not built |
-| flow_setup_ss | >= 0 ns | - | tt | logic | not built |
-| flow_hold_ss | >= 0 ns | - | tt | logic | not built |
-| flow_setup_ff | >= 0 ns | - | tt | logic | not built |
-| flow_hold_ff | >= 0 ns | - | tt | logic | not built |
+| energy_agreement | <= 15 % | 0.88 % (at most 15) at ff_hot; 3 values from 0.5 to 0.88 | tt, ss_cold, ff_hot | model, extracted array | met |
+| sndr | >= 55 dB | 59.31 dB (at least 55) at tt; 3 values from 59.31 to 60.07 | tt, ss_cold, ff_hot | model, extracted array | met |
+| inl_yield | <= 1 LSB | 0.26 LSB (at most 1) at ss_cold; 3 values from 0.253 to 0.26 | tt, ss_cold, ff_hot | model, extracted array | met |
+| emcs_saving | >= 8 % (stretch) | 9.47 % (at least 8) at ff_hot; 3 values from 9.47 to 10.11 | tt, ss_cold, ff_hot | model, extracted array | met |
+| logic_bench | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
+| logic_reset | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
+| flow_routed | <= 0  | 0 (at most 0) at tt | tt | sequencer, routed (stock flow) | met |
+| flow_derate | >= 5 % | 5 % (at least 5) at tt | tt | sequencer, routed (stock flow) | met |
+| flow_setup_ss | >= 0 ns | 0.191 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
+| flow_hold_ss | >= 0 ns | 0.8483 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
+| flow_setup_ff | >= 0 ns | 0.7943 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
+| flow_hold_ff | >= 0 ns | 0.229 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
 | early_reset_order (project) | >= 5 ns | 21 ns (at least 5) at ss_cold; 3 values from 21 to 36 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | kick_decisions (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | cmp_rdy_completion (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
@@ -102,7 +105,7 @@ error model (not built yet) takes 2.8 %·um, the pessimistic one.
 | dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | array_weight_err (project) | <= 0.1 LSB | 0.033 LSB (at most 0.1) at ff_hot; 3 values from 0.0229 to 0.033 | tt, ss_cold, ff_hot | extracted array alone | met |
 
-Figures from `make test on a clean clone, commit 23d9e1e, 2026-12-24 06:22 UTC`; the clean-clone run of 3dce2dc (06:53 UTC, the tester's window logic written once, two tests added) printed the same table (build/signoff/bulrush/report.json and build/signoff/bulrush_array/report.json of that clone).
+Figures from the clean-clone CI run of commit da9fa6f (2026-12-24, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1856 s on 8 cores (30.9 min; `.ci/run` 31 min 1 s wall, 192.3 min of user CPU); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 27 of 30, the three failures on `signoff/pending`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each row at every corner, the model's parameters and plots from the same run.
 
 Other figures of the same run (bench outputs in its run folders): analog power 10.18 uW at tt =
 VDDA 6.24 pJ + VREF 3.94 pJ + VCM 0 pJ a conversion (8.76 uW at ss_cold, 13.30 uW at ff_hot);
@@ -129,12 +132,16 @@ bottom. The picture is made by `scripts/layout_png.py` from the built GDS.
 
 Known limits: the bootstrap's devices see 1.990 V at ff_hot against the project's 1.98 V rows
 (three recorded attempts; every switching node is kicked past its rail by its driver's edge, and
-at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 5.4 mV sigma (ten samples
-at tt, above the plan's 3 mV budget; the converter's figures subtract it); the drawn array's
-wiring puts 4 to 6 % of gain error on the top plates and 0.24 pF to ground and 0.2 pF to cap 8
-on cap 9's bottom plates, which raises the reference energy above the plan's 3.5 uW budget
-(3.9 uW at tt; design note *The drawn capacitor array*, section *Bottom-plate parasitics*); the model, the logic's
-own benches, the flow, their planted faults and the datasheet are not built yet.
+at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 2.2 to 4.0 mV sigma
+(six instances at each corner in the model bench; ten samples at tt gave 5.4 mV earlier; the
+converter's figures subtract it); its noise is an estimate from `.noise` of the input pair
+(0.38 to 0.51 mV rms), the latch's share not included; the drawn array's wiring puts 4 to 6 % of
+gain error on the top plates and 0.24 pF to ground and 0.2 pF to cap 8 on cap 9's bottom
+plates, which raises the reference energy above the plan's 3.5 uW budget (3.9 uW at tt; design
+note *The drawn capacitor array*, section *Bottom-plate parasitics*). The planted circuit fault
+of the model (the bootstrap's ratio capacitor ten times too wide) drops the model's SNDR to
+23.5 dB at tt and 12.4 dB at ss_cold, but only to 58.4 dB at ff_hot, where the stronger devices
+still switch: it fails the sndr row at two corners of three.
 
 ## Conventions
 Offset binary, D9 first (the first decision); 0 V differential lies on the 511/512 transition;

@@ -1,0 +1,196 @@
+# bulrush-adc datasheet
+
+10-bit, 1 MS/s fully differential successive-approximation ADC in SKY130 at 1.8 V, the monitor
+converter of optical-transceiver link chips (laser bias, received power, die temperature). It
+samples on the top plates of a 2 x 512-unit MiM array through bootstrapped switches, converts with
+early-reset merged capacitor switching (EMCS: the method paper *Enhanced SAR ADC Energy Efficiency
+from the Early Reset Merged Capacitor Switching Algorithm*, sections III and IV), and draws only
+leakage between samples: the comparator is dynamic, and no block holds a bias. A test mode lets a
+production tester shift any three-level DAC state into the array and read the raw comparator
+decision, so the array's major carry is checked on the tester.
+
+Every figure below names the run that made it. "Transistors, extracted array": the bootstrap
+switches, the switch cell and the comparator as hand-written SPICE, the array as Magic's
+capacitance extraction of its drawn layout, the sequencer in ngspice through d_cosim and
+Verilator. "Model": the error model `model/bulrush_model.py` with its parameters from block
+simulations that the same run made at the same corner (bench `model`).
+
+## Block diagram
+
+```
+ VINP -[100R]-> bulrush_bootstrap --TOPP--+------------------+--> bulrush_comparator --OUTP,RDY--+
+ VINN -[100R]-> bulrush_bootstrap --TOPN--+  bulrush_array   |    (PMOS-in StrongARM, SR latch,  |
+                                          |  2 x (256..1,T)  |     RDY = completion)             v
+ VREF -[50R]-> bulrush_dacsw (20 three-level switches) -BP9..BP0, BN9..BN0-+          bulrush_seq (SystemVerilog,
+ VCM  -[50R]->   DP9..DP0, DN9..DN0 <----------------------------------------------- d_cosim / Verilator)
+ CLK 12 MHz, RST_N, PD, TM, SEN, SDI ----------------------------------------------> SMP, CMP_CLK, D9..D0, EOC, SDO
+```
+
+The 100 ohm and 50 ohm resistors are the bench's stated source impedances, not part of the IP.
+
+## Pins (subcircuit `bulrush_adc`, `cir/bulrush_adc.sp`)
+
+| Pin | Dir | Description |
+|---|---|---|
+| VINP, VINN | in | differential input, each 0 to VREF about VCM; full scale +-VREF = +-1.2 V; sampled on the top plates |
+| VREF | in | reference, 1.2 V (from a source of 50 ohm or less) |
+| VCM | in | common mode, 0.6 V (50 ohm or less); also the input common mode |
+| VDDA, VSSA | supply | 1.62 to 1.98 V, ground; every analog charge comes from VDDA, VREF and VCM |
+| CLK | in | conversion clock, 12 MHz, 50 % duty; 12 clocks a conversion (1 MS/s) |
+| RST_N | in | asynchronous reset, active low |
+| PD | in | power-down, active high, sampled on rising CLK edges |
+| TM, SEN, SDI | in | test mode; serial enable; serial data into the 20-bit DAC state |
+| SDO | out | test mode: the raw comparator decision (while SEN = 1: the state's read-back) |
+| D9..D0 | out | code, offset binary, D9 the first decision; 0 V differential lies on the 511/512 transition |
+| EOC | out | end of conversion: high for one clock when D9..D0 load |
+
+Logic levels are VDDA and VSSA. The sequencer's outputs drive only gate inputs of the analog cells'
+own drivers, so the logic's supply stays outside the analog power figure.
+
+## Conversion timing
+
+A conversion is 12 rising edges r1..r12 of CLK (T = 83.33 ns); r13 is r1 of the next.
+
+| Edge | Action |
+|---|---|
+| r1 | SMP rises: both top plates track the inputs; every bottom plate at VCM |
+| r3 | SMP falls (tracking ends, no plate moves on this edge) |
+| falling edge of clock j + 2 (j = 1..10) | CMP_CLK rises: decision j; RDY rises when the SR latch holds it |
+| RDY of decision j >= 2, if it disagrees with the first decision p | the capacitor switched at the last edge returns to VCM at once (early reset), before the next edge |
+| r4 | cap 9 to p (P plate to ground, N plate to VREF for p = 1) |
+| r(j + 3), j = 2..9 | cap 10 - j to p |
+| r13 | D9..D0 load, EOC high for one clock |
+
+The first rising edge that sees PD low is r1 of a conversion; a conversion that has run its twelfth
+clock loads its code at r13 whatever PD samples there, so a host may hold PD low for exactly twelve
+edges for a single reading. While PD is high: SMP = CMP_CLK = 0, every plate at VCM, the code held,
+no static current path (leakage only). If RDY has not risen by the rising edge that ends a decision
+(a metastable comparator), the decision counts as agreeing.
+
+## Test frame timing (TM = 1)
+
+| Phase | Action |
+|---|---|
+| SEN = 1 | each rising edge shifts SDI into the 20-bit state (cap 9 first; per cap DP then DN; 11 reads as VCM); SDO shows the bit shifted out |
+| SEN = 0, frame of 5 clocks t1..t5 | t1 SMP rises, all plates at VCM; t3 SMP falls; t4 the state is applied to all ten caps (termination included), one clock after sampling, as cap 9 moves in normal mode; CMP_CLK from the falling edge of clock 4 to t5; SDO shows the raw decision from t5 to the next t5 |
+
+A held state serves any number of frames, so the tester sweeps the input per frame. The frame never
+moves the array on the edge that ends tracking (design review finding R1).
+
+## Specification rows: figures at every corner
+
+Output of `scripts/results_table.py --corners` on the clean-clone CI run of commit da9fa6f
+(2026-12-24, `.ci/run`: `signoff run signoff/bulrush.toml`, SIGNOFF OPEN only on the three
+bootstrap stress rows below; `signoff run signoff/bulrush_array.toml`, SIGNOFF PASS). "-": the row
+is not judged at that corner. Corners: tt 1.8 V 25 C; ss_cold ss 1.62 V -40 C, res and cap high;
+ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are this design's own bounds on its
+blocks; the others are the specification's.
+
+| Row | Limit | tt | ss_cold | ff_hot | mismatch samples at tt | From |
+|---|---|---|---|---|---|---|
+| dc_linearity_tt | <= 1 LSB | - | - | - | 0.419 to 0.581 (5) | transistors, extracted array |
+| dc_linearity | <= 2 LSB | 0.419 | 0.408 | 0.883 | - | transistors, extracted array |
+| first_conversion | <= 2 LSB | 0 | 0 | 0 | - | transistors, extracted array |
+| analog_power | <= 20 uW | 10.18 | - | - | - | transistors, extracted array |
+| powerdown_current | <= 2 uA | 0.0017 | 0.0004 | 0.2629 | - | transistors, extracted array |
+| testmode_carry | <= 1 LSB | 0 | 0 | 0 | - | transistors, extracted array |
+| testmode_carry_mismatch | <= 1 LSB | - | - | - | 0 to 0.125 (5) | transistors, extracted array |
+| energy_agreement | <= 15 % | 0.53 | 0.5 | 0.88 | - | model, extracted array |
+| sndr | >= 55 dB | 59.31 | 60.07 | 59.55 | - | model, extracted array |
+| inl_yield | <= 1 LSB | 0.256 | 0.26 | 0.253 | - | model, extracted array |
+| emcs_saving | >= 8 % (stretch) | 9.8 | 10.11 | 9.47 | - | model, extracted array |
+| logic_bench | <= 0  | 0 | - | - | - | sequencer RTL |
+| logic_reset | <= 0  | 0 | - | - | - | sequencer RTL |
+| flow_routed | <= 0  | 0 | - | - | - | sequencer, routed (stock flow) |
+| flow_derate | >= 5 % | 5 | - | - | - | sequencer, routed (stock flow) |
+| flow_setup_ss | >= 0 ns | 0.191 | - | - | - | sequencer, routed (stock flow) |
+| flow_hold_ss | >= 0 ns | 0.8483 | - | - | - | sequencer, routed (stock flow) |
+| flow_setup_ff | >= 0 ns | 0.7943 | - | - | - | sequencer, routed (stock flow) |
+| flow_hold_ff | >= 0 ns | 0.229 | - | - | - | sequencer, routed (stock flow) |
+| early_reset_order (project) | >= 5 ns | 33 | 21 | 36 | - | transistors, extracted array |
+| kick_decisions (project) | <= 0  | 0 | 0 | 0 | - | transistors, extracted array |
+| cmp_rdy_completion (project) | <= 0  | 0 | 0 | 0 | - | transistors (block bench) |
+| cmp_rdy_lag (project) | >= 1 ns | 1.648 | 2.47 | 1.234 | - | transistors (block bench) |
+| cmp_decision_time (project) | <= 5 ns | 2.721 | 4.617 | 1.964 | - | transistors (block bench) |
+| boot_ron (project) | <= 500 ohm | 234.4 | 298.8 | 247.3 | - | transistors (block bench) |
+| boot_vgs (project) | <= 1.98 V | 1.811 | 1.64 | 1.99 | - | transistors (block bench) |
+| boot_vgd (project) | <= 1.98 V | 1.81 | 1.64 | 1.99 | - | transistors (block bench) |
+| boot_vds (project) | <= 1.98 V | 1.814 | 1.64 | 1.99 | - | transistors (block bench) |
+| boot_droop (project) | <= 0.1 LSB | 0.0002564 | 0.0001282 | 0.01397 | - | transistors (block bench) |
+| dac_settling (project) | <= 35 ns | 8.724 | 10.07 | 7.972 | - | transistors (block bench) |
+| dac_break_before_make (project) | <= 0 ns | 0 | 0 | 0 | - | transistors (block bench) |
+| array_weight_err (project) | <= 0.1 LSB | 0.0272 | 0.0229 | 0.033 | - | extracted array alone |
+
+Not met: boot_vgs, boot_vgd and boot_vds at ff_hot (1.990 V against 1.98 V, three recorded
+attempts, design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*); they
+stand on `signoff/pending`. Every other row is met at every corner.
+
+## Model parameters (bench `model`, same run)
+
+Each is simulated at the corner by the model bench on the four blocks, the array read from its
+extraction.
+
+| Parameter | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|
+| MiM unit (fF) | 10.13 | 12.26 | 8.27 | one-unit AC run |
+| sampled capacitance a side (pF) | 5.96 | 7.05 | 5.01 | extracted array and units |
+| sampling switch Ron, max over 0..1.2 V (ohm) | 234 | 298 | 247 | bootstrap transient |
+| comparator noise, input-referred (uV rms) | 489 | 376 | 505 | `.noise` of the input pair at its integration bias, an estimate |
+| comparator offset sigma (mV, untrimmed) | 2.5 | 4.0 | 2.2 | six instances with the kit's mismatch on |
+| VREF energy a conversion, transistors (pJ) | 3.94 | 4.38 | 3.56 | power transient, 8 codes |
+| the same, model (error %) | 0.53 | 0.50 | 0.88 | charge redistribution on the extracted array |
+| SNDR near Nyquist, worst of 20 draws (dB) | 59.3 | 60.1 | 59.6 | model, 4096 points |
+| peak INL, 95th percentile of 1000 draws (LSB) | 0.256 | 0.260 | 0.253 | model, 2.8 %·um |
+| EMCS saving against plain MCS, all codes (%) | 9.8 | 10.1 | 9.5 | model |
+
+Long records (`make model-records` on the same run's model bench folders, 10,000 draws, 65,536-point
+spectra): INL p95 0.257 / 0.261 / 0.254 LSB, DNL p95 0.391 / 0.398 / 0.386 LSB, worst SNDR of
+20 draws 59.49 / 60.11 / 59.45 dB (tt / ss_cold / ff_hot). With the combined model set's
+0.47 %·um the INL p95 is 0.06 LSB at tt.
+
+Power at 1 MS/s, tt (power bench, same run): 10.18 uW analog (VDDA 6.24 pJ, VREF 3.94 pJ, VCM 0 a
+conversion). Power-down current 0.26 uA at ff_hot. The drawn array is 34,073 um2.
+
+
+## Plots
+
+Made by `scripts/datasheet_plots.py` (`make model-records`, then `make plots RUN=...`) from the
+clean-clone CI run of da9fa6f.
+
+![DNL and INL, model with the extracted array](ds_linearity.png)
+
+DNL and INL over the 1024 codes: the nominal extracted array at each corner, and the 95th
+percentile of |DNL| and |INL| per code over 10,000 draws at tt (2.8 %·um).
+
+![Spectrum near Nyquist, model](ds_spectrum.png)
+
+A 65,536-point coherent record near Nyquist at -0.5 dBFS, the worst of 20 draws with comparator
+noise, kT/C, sampling settling and mismatch, at the worst corner.
+
+![Reference energy per code](ds_energy.png)
+
+VREF energy per conversion for every code, EMCS with the reset first and plain MCS on the
+extracted array at tt (model), with the eight conversions of the power bench on transistors.
+The array's bottom-plate wiring (cap 9's plate 242 fF to ground and 209 fF to cap 8's) and the
+switches' own capacitance lift both curves above the ideal array's 148.8 and 170.2 Cu·VREF²;
+the saving stays near 10 %.
+
+![The drawn array](bulrush_array.png)
+
+The drawn array (`layout/bulrush_array.tcl`; picture by `scripts/layout_png.py`): 34 x 34 sites,
+a ring of dummies, P and N interleaved common-centroid.
+
+
+## Statements
+
+- **Comparator noise** is an estimate from ngspice's `.noise` at the corner: one input device at
+  the integration-phase bias taken from a transient of the cell, its noise integrated over the
+  integration time and referred to the input (design note *Model: comparator noise from .noise at the balanced point read
+  meaningless values*); the latch's share is not included. It is not a measured or transient-noise figure.
+- **Offset is untrimmed.** The comparator's offset shifts every code alike; the linearity figures
+  subtract the zero-input code, and the endpoint fit and the spectrum ignore a static shift.
+- **Mismatch coefficients.** The model draws each MiM unit with sigma(dC/C) = 2.8 %·um/sqrt(W·L),
+  the local term of the kit's reference cap_mim_m3_1 model (SkyWater SKY130 device models), 1.35 %
+  for the 2.1 um unit: the pessimistic case. The transistor mismatch samples (dc_linearity_tt,
+  testmode_carry_mismatch) draw from the kit's combined model set that sign-off loads, 0.47 %·um
+  (0.21 % a unit): the optimistic case.
