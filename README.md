@@ -105,7 +105,7 @@ error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.
 | dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | array_weight_err (project) | <= 0.1 LSB | 0.033 LSB (at most 0.1) at ff_hot; 3 values from 0.0229 to 0.033 | tt, ss_cold, ff_hot | extracted array alone | met |
 
-Figures from the clean-clone CI run of commit da9fa6f (2026-12-24, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1856 s on 8 cores (30.9 min; `.ci/run` 31 min 1 s wall, 192.3 min of user CPU); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 27 of 30, the three failures on `signoff/pending`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each row at every corner, the model's parameters and plots from the same run.
+Figures from the clean-clone CI run of commit da9fa6f (2026-12-24, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1856 s on 8 cores (30.9 min; `.ci/run` 31 min 1 s wall, 192.3 min of user CPU); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 27 of 30, the three failures on `signoff/pending`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The clean-clone CI run of b329e6b (fault_circuit aimed at boot_ron in place of first_conversion) printed the same figures: `make test` 1728 s (28.8 min; `.ci/run` 28 min 52 s wall, 178.3 min of user CPU), the same verdicts, faults 3 of 3 and 1 of 1 caught. The datasheet (`doc/datasheet.md`) gives each row at every corner, the model's parameters and plots from the run of da9fa6f.
 
 Other figures of the same run (bench outputs in its run folders): analog power 10.18 uW at tt =
 VDDA 6.24 pJ + VREF 3.94 pJ + VCM 0 pJ a conversion (8.76 uW at ss_cold, 13.30 uW at ff_hot);
