@@ -140,8 +140,9 @@ gain error on the top plates and 0.24 pF to ground and 0.2 pF to cap 8 on cap 9'
 plates, which raises the reference energy above the plan's 3.5 uW budget (3.9 uW at tt; design
 note *The drawn capacitor array*, section *Bottom-plate parasitics*). The planted circuit fault
 of the model (the bootstrap's ratio capacitor ten times too wide) drops the model's SNDR to
-23.5 dB at tt and 12.4 dB at ss_cold, but only to 58.4 dB at ff_hot, where the stronger devices
-still switch: it fails the sndr row at two corners of three.
+23.5 dB at tt and 12.4 dB at ss_cold, but only to 58.4 dB at ff_hot, where the planted switch
+still reads 0.3 to 0.9 kohm (model bench in a patched copy): it fails the sndr row at two corners
+of three.
 
 ## Conventions
 Offset binary, D9 first (the first decision); 0 V differential lies on the 511/512 transition;
