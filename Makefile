@@ -8,6 +8,10 @@
 #   make model-records  the model's long records (1024-code linearity over draws, long spectra)
 #                   at each corner, from the model bench runs of the last signoff run
 #   make plots      the datasheet's plots (doc/*.png) from those records and the power bench
+#   make converge   the whole-converter benches at CI's numerics and tightened, at each corner:
+#                   doc/notes/convergence.md (scripts/converge.py; not in CI)
+#   make impedance  the linearity bench at tt and ff_hot with VREF and VCM from 0.5 and 200 ohm
+#                   (mk/impedance.mk; not in CI): design note *Reference source impedance*
 SHELL := /bin/bash
 PYTHON ?= python3
 NGSPICE ?= ngspice
@@ -19,6 +23,8 @@ all: build
 include mk/logic.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/converge.mk
+include mk/impedance.mk
 
 build: cosim tester array-check layout
 

@@ -1,16 +1,7 @@
 bulrush-adc test mode: major-carry transition against the normal-mode 511-to-512 transition
-* A tester (benches/tester/bulrush_tester.sv, a second d_cosim module, bench code) drives
-* RST_N, PD, TM, SEN, SDI and an ideal input DAC, vd = sel*VREF/2 + word*LSB/16, and finds by
-* bisection to 1/16 LSB, one conversion or one 5-clock test frame a step:
-*   phase 1  V_N : the normal code goes 511 -> 512 (decision 1, every plate at VCM);
-*   phase 2  V_N2: the normal code goes 767 -> 768 (cap 9 alone at +1);
-*   phase 3  V_T : the raw decision flips for the major-carry state shifted in through SDI
-*                  (cap 9 at +1, caps 8..1 and T at -1);
-*   phase 4  V_T9: the raw decision flips for cap 9 alone at +1 (the same DAC state as V_N2).
-* At the end of each phase the tester holds word = lo and pulses rep; the transition lies half a
-* DAC step above. benches/testmode_post.py prints carry_err_lsb = |V_T - V_N| / LSB and
-* cap9_err_lsb = |V_T9 - V_N2| / LSB, and fails the run if the tester did not finish or a
-* search ended on its window's edge.
+* The tester (benches/tester/bulrush_tester.sv) finds V_N (511 -> 512), V_N2 (767 -> 768),
+* V_T (major-carry state shifted in) and V_T9 (cap 9 alone) to 1/16 LSB; benches/testmode_post.py
+* prints carry_err_lsb = |V_T - V_N| and cap9_err_lsb = |V_T9 - V_N2| in LSB.
 .include cir/bulrush_bootstrap.sp
 .include cir/bulrush_array.sp
 .include cir/bulrush_dacsw.sp
@@ -22,11 +13,11 @@ bulrush-adc test mode: major-carry transition against the normal-mode 511-to-512
 abtin [CLK SDO EOC D9 D8 D7 D6 D5 D4 D3 D2 D1 D0]
 + [t_clk t_sdo t_eoc t_d9 t_d8 t_d7 t_d6 t_d5 t_d4 t_d3 t_d2 t_d1 t_d0] tester_bin
 atest [t_clk t_sdo t_eoc t_d9 t_d8 t_d7 t_d6 t_d5 t_d4 t_d3 t_d2 t_d1 t_d0]
-+ [t_rst t_pd t_tm t_sen t_sdi t_sel t_rep t_fin t_fail
++ [t_rst t_pd t_tm t_sen t_sdi t_sel t_rep t_fin t_fail t_edge
 +  t_w11 t_w10 t_w9 t_w8 t_w7 t_w6 t_w5 t_w4 t_w3 t_w2 t_w1 t_w0] null tester_model
 abtout [t_rst t_pd t_tm t_sen t_sdi] [rst_n_s pd_s tm_s sen_s sdi_s] tester_bout
-abtflag [t_sel t_rep t_fin t_fail t_w11 t_w10 t_w9 t_w8 t_w7 t_w6 t_w5 t_w4 t_w3 t_w2 t_w1 t_w0]
-+ [sel rep fin fail w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] tester_bflag
+abtflag [t_sel t_rep t_fin t_fail t_edge t_w11 t_w10 t_w9 t_w8 t_w7 t_w6 t_w5 t_w4 t_w3 t_w2 t_w1 t_w0]
++ [sel rep fin fail edge w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] tester_bflag
 .model tester_bin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model tester_bout dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-9 t_fall=1e-9)
 .model tester_bflag dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=1e-9 t_fall=1e-9)
@@ -41,25 +32,27 @@ Bvd vd 0 V = (v(sel)>0.5 ? 0.5*{vref} : 0) + v(vword)*2*{vref}/1024/16
 Binp vinp_s 0 V = {vcm} + 0.5*v(vd)
 Binn vinn_s 0 V = {vcm} - 0.5*v(vd)
 
-* the tester finishes at falling edge 408 (benches/tester/bulrush_tester.sv); 2 clocks more
-.tran 1n {410*tclk}
+* the tester reports each phase (rep high one clock, word = lo, the transition half a word above)
+* at falling edges 248, 250, 252 and 254, and raises fin at 255
+.tran 1n {256*tclk}
 .control
 set num_threads=1
-save v(vd) v(rep) v(fin) v(fail) v(xadc.topp) v(xadc.topn)
+save v(vd) v(rep) v(fin) v(fail) v(edge) v(xadc.topp) v(xadc.topn)
 run
-echo "# phase vd_at_rep_uv fin fail" > tm_results.txt
+echo "# phase vd_at_rep_uv edge fail" > tm_results.txt
 let k = 1
 while k < 5
   meas tran tr when v(rep)=0.5 rise=$&k
   let t = tr + 20e-9
   meas tran vdk find v(vd) at=$&t
+  meas tran ed find v(edge) at=$&t
   meas tran fl find v(fail) at=$&t
   let vd_uv = vdk*1e6
-  echo "$&k $&vd_uv 0 $&fl" >> tm_results.txt
+  echo "$&k $&vd_uv $&ed $&fl" >> tm_results.txt
   let k = k + 1
 end
 let tc = 1/12e6
-let t = 409.5*tc
+let t = 255.5*tc
 meas tran fi find v(fin) at=$&t
 meas tran fl find v(fail) at=$&t
 echo "5 0 $&fi $&fl" >> tm_results.txt

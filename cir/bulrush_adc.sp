@@ -1,21 +1,6 @@
-* bulrush_adc: 10-bit 1 MS/s differential SAR ADC, early-reset merged capacitor switching.
-* Top level: the four analog cells and the sequencer (SystemVerilog, Verilator through d_cosim).
-* Decks .include this file and the four cells' files (cir/bulrush_*.sp).
-*
-* Pins: VINP VINN   inputs (each 0..VREF about VCM), sampled on the top plates
-*       VREF VCM    1.2 V reference and 0.6 V common mode, from the bench
-*       VDDA VSSA   analog supply and ground (every analog charge comes from VDDA, VREF, VCM)
-*       CLK         12 MHz conversion clock; 12 clocks a conversion
-*       RST_N PD    asynchronous reset (low), power-down (high, sampled on rising edges)
-*       TM SEN SDI  test mode, serial enable, serial data into the 20-bit DAC state
-*       SDO         raw comparator decision in test mode (state read-back while SEN = 1)
-*       D9..D0 EOC  code (offset binary, D9 = first decision) and end of conversion
-*
-* The logic's outputs reach only gate inputs of the cells' own drivers, so the logic's power
-* stays outside the analog figure. Bridge thresholds at VDDA/2; outputs swing 0..VDDA with 1 ns
-* edges (the edges of a small standard-cell buffer).
-*
-* The d_cosim library is built by make (build/cosim/bulrush_cosim.so); $ROOT is the project root.
+* bulrush_adc: 10-bit 1 MS/s differential SAR ADC, early-reset merged capacitor switching
+* Top level: the four analog cells and the sequencer (Verilator through d_cosim); the pins are the
+* datasheet's (section *Pins*). Decks .include this file and the four cells' files.
 .subckt bulrush_adc VINP VINN VREF VCM VDDA VSSA CLK RST_N PD TM SEN SDI SDO
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC
 
@@ -35,7 +20,9 @@ xsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 
 * comparator on the top plates
 xcmp TOPP TOPN CMP_CLK OUTP OUTN RDY VDDA VSSA bulrush_comparator
 
-* logic: bridges and the sequencer
+* logic: bridges and the sequencer. The logic's outputs reach only gate inputs of the cells' own
+* drivers, so its power stays outside the analog figure; outputs swing 0..VDDA with 1 ns edges
+* (a small standard-cell buffer's), thresholds at VDDA/2
 abin [CLK RST_N PD TM SEN SDI OUTP RDY] [clk_d rstn_d pd_d tm_d sen_d sdi_d cmp_d rdy_d] bulrush_bin
 aseq [clk_d rstn_d pd_d tm_d sen_d sdi_d cmp_d rdy_d]
 + [smp_d cmpclk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
@@ -48,5 +35,6 @@ about [smp_d cmpclk_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_
 +  D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 EOC SDO] bulrush_bout
 .model bulrush_bin adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 .model bulrush_bout dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=1e-9 t_fall=1e-9)
+* the library is built by make; $ROOT is the project root
 .model bulrush_seq_model d_cosim simulation="$ROOT/build/cosim/bulrush_cosim.so"
 .ends bulrush_adc

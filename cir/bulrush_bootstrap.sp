@@ -1,49 +1,15 @@
 * bulrush_bootstrap: bootstrapped NMOS sampling switch, one a side of bulrush-adc
-*
-* Ports  IN   : the input, 0..VREF, from the bench's source behind 100 ohm
-*        OUT  : the array's top plate (TOPP or TOPN), held in hold and power-down
-*        SMP  : 1 = track, 0 = hold (the sequencer, 0/VDD, 1 ns edges); 0 in power-down
-*        VDD VSS
-* Nodes  g    : main switch gate, boosted to about IN + 0.8 VDD in track, at cb (VSS) in hold
-*        ct cb: boot capacitor's top and bottom plates; n: gate of MPg (VDD in hold, cb in track)
-*        smpf : filtered SMP; sb sp sbd: SMP buffers; sbs: soft-start delay (RC copy of sb)
-*
-* SMP = 1: track.  The boot capacitor Cb (charged to VDD) is put between the input side (bottom,
-*          node cb) and the gate of the main switch (top, node ct, via MPg).  Cx, from g to cb,
-*          is discharged in hold (g = cb = VSS) and shares Cb's charge in track, so
-*          Vgs = VDD x Cb/(Cb + Cx + gate parasitics), about 0.8 VDD, for any input.
-* SMP = 0: hold, and power-down.  n = VDD (MPn): MPg is off and MNd ties g to cb, which MN3 holds
-*          at VSS; Cb is recharged to VDD through MPc.  Static: only leakage flows.
-* Turn-off (end of tracking).  The gate is never pulled to VSS on its own: that dragged ct through
-* MPg, and with it cb through Cb, to 0.42 V below VSS (design note *bootstrap: device stress at
-* ff_hot, the bottom plate and the edges*).  Instead MN3 grounds cb and, on the same edge, MPn
-* lifts n, which turns MPg off and MNd on: g, ct and cb only discharge into cb and through MN3, so
-* none of them is pushed below VSS.
-* Soft start.  At the start of tracking the top plate (OUT) holds the previous sample, anywhere in
-* 0..1.2 V, and IN can be at the other end.  g first rises to the boost alone (cb held at VSS by
-* MN3s, whose gate sbs decays through Rs into Cs, tau 4.4 to 6.9 ns), so the switch turns on with
-* Vgd <= boost and OUT follows IN; then cb climbs to IN through the weak MNin (tau a few ns), so
-* g - OUT stays within the boost.
-* Edges.  At ff_hot VDD (1.98 V) is the stress limit itself, so a node that rings past its rail
-* overstresses the device across it.  The ring is the Miller kick of each driver's own gate edge
-* (about slew x Cgd x Ron of the holding device), so the SMP edge is filtered (Rf, Cf) and each
-* logic node is loaded or its driver kept small, and the PMOS that hold nodes at VDD have
-* L = 0.15 um (a lone inverter on a 1 ns edge at ff_hot: 5.8 mV past VDD, against 14 mV at 0.25 um).
-* Boot capacitor: cap_mim_m3_1 12 x 12 um (about 0.3 pF), top plate (c0) on ct, where the boost
-* needs the lower parasitic, bottom (c1) on cb, which the input drives.  MiM rather than a MOS
-* capacitor: its value holds at any bias, and ct, 3 V above the substrate, meets no thin oxide to
-* the bulk.  Cx is MiM too, so the ratio holds over the cap corners.
-* Main switch: nfet_01v8 5/0.15: about 300 ohm at IN = 1.2 V, ss_cold (tau = 400 ohm x 5.2 pF
-* against 167 ns of tracking); small for its channel charge.
-* PMOS on ct share an n-well tied to ct, the highest node in track; early in hold, while MPc
-* recharges it, ct sits up to 0.4 V below VDD (ff_hot), under a diode drop at MPc's source.
-* PMOS that stand off a boosted node use L = 0.25 um for leakage; the logic PMOS use 0.15 um.
-
+* OUT is the array's top plate; SMP = 1 tracks with the gate boosted to about IN + 0.8 VDD,
+* SMP = 0 holds (and is power-down) with the gate at the boot capacitor's bottom plate, cb = VSS.
 .subckt bulrush_bootstrap IN OUT SMP VDD VSS
-* SMP FILTER: slows the sequencer's 1 ns edge, so the first inverter's output does not ring
+* SMP FILTER. At ff_hot VDD (1.98 V) is the stress limit itself, so a node that rings past its
+* rail overstresses the device across it; the ring is the Miller kick of each driver's own gate
+* edge, so the sequencer's 1 ns SMP edge is slowed here and each logic node loaded or its driver
+* kept small (design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*)
 XRf SMP smpf VSS sky130_fd_pr__res_high_po w=0.35 l=21 $ about 20 kohm
 XCf smpf VSS sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: smpf edge 2.6 ns (10-90 %, tt)
-* SMP BUFFERS: sb = not SMP, sp = SMP, sbd = not SMP
+* SMP BUFFERS: sb = not SMP, sp = SMP, sbd = not SMP. PMOS that hold a node at VDD have L = 0.15:
+* a lone inverter on a 1 ns edge at ff_hot rings 5.8 mV past VDD, against 14 mV at 0.25 um.
 XMi1n sb smpf VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: small Miller kick into sb
 XMi1p sb smpf VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
 XMi2n sp sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, with Csp: sp's edges 0.7 to 0.9 ns at tt
@@ -51,18 +17,28 @@ XMi2p sp sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 XCsp sp VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF: slows sp, whose edge kicks n and sbd
 XMi3n sbd sp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sbd on the same stage as n: cb and g let go together
 XMi3p sbd sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for hole mobility
-* SOFT-START DELAY: sbs follows sb through Rs into Cs (no MOSFET drives it, so it cannot ring)
+* SOFT-START DELAY: sbs follows sb through Rs into Cs (no MOSFET drives it, so it cannot ring).
+* At the start of tracking OUT holds the last sample, anywhere in 0..1.2 V, and IN can be at the
+* other end: g first rises to the boost alone while MN3s holds cb at VSS (tau 4.4 to 6.9 ns), so
+* the switch turns on with Vgd <= boost; then cb climbs to IN through MNin and g - OUT stays
+* within the boost.
 XRs sb sbs VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 75 kohm
 XCs sbs VSS sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4 $ 62 fF: tau 5.6 ns at tt; MN3s holds cb while g rises
 
-* MAIN SWITCH
+* MAIN SWITCH: tau = 400 ohm x 5.2 pF at ss_cold against 167 ns of tracking
 XMs OUT g IN VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ Ron about 300 ohm at ss_cold; small for charge injection
 
-* BOOT CAPACITOR, top plate on ct; ratio capacitor, top plate on g
+* BOOT CAPACITOR, top plate (c0) on ct, where the boost needs the lower parasitic, bottom (c1) on
+* cb, which the input drives. MiM, not a MOS capacitor: its value holds at any bias, and ct, 3 V
+* above the substrate, meets no thin oxide to the bulk. Cx (g to cb) is discharged in hold and
+* shares Cb's charge in track: Vgs = VDD x Cb/(Cb + Cx + gate parasitics) for any input; MiM too,
+* so the ratio holds over the cap corners.
 XCb ct cb sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF: about 4x Cx + gate parasitics
 XCx g cb sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8 $ 49 fF: with the gate parasitics, boost = 0.80..0.81 VDD
 
-* RECHARGE IN HOLD
+* RECHARGE IN HOLD. The PMOS on ct share an n-well tied to ct, the highest node in track; early
+* in hold, while MPc recharges it, ct sits up to 0.4 V below VDD (ff_hot), a diode drop under
+* MPc's source. PMOS that stand off a boosted node use L = 0.25 um for leakage.
 XMPc ct g VDD ct sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ on while g = 0; 800 ns to recharge, so small
 XMN3 cb sbd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ grounds cb at the end of tracking; g follows through MNd, ct through Cb
 XMN3s cb sbs VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds cb while g takes its charge (Cgate x dg/dt), lets go with sbs
@@ -74,6 +50,8 @@ XMNin cb g IN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 p
 XMPn n sp VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ends tracking: n up in 0.24 ns at tt, against MNzb
 XMNza n sp cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ starts tracking: n to cb, MPg on, MNd off
 XMNzb n g cb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ keeps n at cb once g is high; long, so MPn wins at the end of tracking
-* GATE DISCHARGE INTO THE BOTTOM PLATE
+* GATE DISCHARGE INTO THE BOTTOM PLATE. The gate is never pulled to VSS on its own: that dragged
+* ct through MPg, and cb through Cb, to 0.42 V below VSS. MN3 grounds cb and, on the same edge,
+* MPn lifts n: MPg turns off and MNd on, so g, ct and cb discharge only into cb and through MN3.
 XMNd g n cb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs = boost when n rises: g down in 0.34 ns at tt; ties g to cb in hold
 .ends bulrush_bootstrap

@@ -47,13 +47,13 @@ $(COSIM_DIR)/bulrush_cosim.so: $(SEQ_SRC) mk/logic.mk
 	$(call logic_vlnggen,bulrush_cosim,$(SEQ_SRC),$@,VL_DATA(8$(,)in$(,)7$(,)0),VL_DATA(8$(,)out_a$(,)1$(,)0)VL_DATA($(,)out_b$(,)31$(,)0))
 
 $(COSIM_DIR)/bulrush_tester.so: $(TST_SRC) mk/logic.mk
-	$(call logic_vlnggen,bulrush_tester_cosim,$(TST_SRC),$@,VL_DATA(16$(,)in$(,)12$(,)0),VL_DATA($(,)out$(,)20$(,)0))
+	$(call logic_vlnggen,bulrush_tester_cosim,$(TST_SRC),$@,VL_DATA(16$(,)in$(,)12$(,)0),VL_DATA($(,)out$(,)21$(,)0))
 
 , := ,
 
 # Smoke runs: two Icarus benches (1024 codes, metastable, reset, R1; the tester's four phases
-# and its fail flag) and two ngspice decks through d_cosim. Each prints smoke_failures = N.
-LOGIC_SMOKE_RUNS := seq_tb tester_tb tester_tb_fail seq_convert tester_run
+# and its window-edge flag) and two ngspice decks through d_cosim. Each prints smoke_failures = N.
+LOGIC_SMOKE_RUNS := seq_tb tester_tb tester_tb_edge seq_convert tester_run
 
 logic-smoke: cosim tester
 	@mkdir -p $(LOGIC_SMOKE_DIR)
@@ -62,11 +62,11 @@ logic-smoke: cosim tester
 	$(IVERILOG) -g2012 -I tests/logic_smoke -o $(LOGIC_SMOKE_DIR)/tester_tb.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb.vvp > $(LOGIC_SMOKE_DIR)/tester_tb.log 2>&1
-	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.VOS_LSB=40.0 -P tester_tb.EXP_FAIL=1 -P tester_tb.W1=255 \
-	  -P tester_tb.W2=511 -P tester_tb.W3=255 -P tester_tb.W4=511 \
-	  -o $(LOGIC_SMOKE_DIR)/tester_tb_fail.vvp tests/logic_smoke/tester_tb.sv \
+	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.E9=3.0 -P tester_tb.EXP_EDGE=4 -P tester_tb.W1=4 \
+	  -P tester_tb.W2=52 -P tester_tb.W3=35 -P tester_tb.W4=52 \
+	  -o $(LOGIC_SMOKE_DIR)/tester_tb_edge.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
-	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb_fail.vvp > $(LOGIC_SMOKE_DIR)/tester_tb_fail.log 2>&1
+	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb_edge.vvp > $(LOGIC_SMOKE_DIR)/tester_tb_edge.log 2>&1
 	$(NGSPICE) -b tests/logic_smoke/seq_convert.sp > $(LOGIC_SMOKE_DIR)/seq_convert.log 2>&1
 	$(NGSPICE) -b tests/logic_smoke/tester_run.sp > $(LOGIC_SMOKE_DIR)/tester_run.log 2>&1
 	@bad=0; for r in $(LOGIC_SMOKE_RUNS); do \

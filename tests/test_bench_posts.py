@@ -226,22 +226,37 @@ class Power(unittest.TestCase):
 class Testmode(unittest.TestCase):
     lsb = 2.4 / 1024 * 1e6
 
-    def rows(self, vn, vn2, vt, vt9, fin=1, fail=0):
-        return [[1, vn, 0, 0], [2, vn2, 0, 0], [3, vt, 0, 0], [4, vt9, 0, 0], [5, 0, fin, fail]]
+    def rows(self, vn, vn2, vt, vt9, fin=1, fail=0, edge=(0, 0, 0, 0)):
+        return [[1, vn, edge[0], 0], [2, vn2, edge[1], 0], [3, vt, edge[2], 0],
+                [4, vt9, edge[3], fail], [5, 0, fin, fail]]
 
     def test_known_answer_both_orders(self):
-        _, carry, cap9 = testmode_post.evaluate(self.rows(100.0, 600000.0, 100.0 + 0.75 * self.lsb,
-                                                          600000.0 - 0.5 * self.lsb), 1.2)
+        _, carry, cap9, cb, kb = testmode_post.evaluate(
+            self.rows(100.0, 600000.0, 100.0 + 0.75 * self.lsb, 600000.0 - 0.5 * self.lsb), 1.2)
         self.assertAlmostEqual(carry, 0.75)
         self.assertAlmostEqual(cap9, 0.5)
-        _, carry, _ = testmode_post.evaluate(self.rows(100.0 + 2 * self.lsb, 6e5, 100.0, 6e5), 1.2)
+        self.assertFalse(cb or kb)
+        _, carry, _, _, _ = testmode_post.evaluate(self.rows(100.0 + 2 * self.lsb, 6e5, 100.0, 6e5), 1.2)
         self.assertAlmostEqual(carry, 2.0)
 
-    def test_unfinished_or_edge_fails(self):
+    def test_unfinished_or_lost_step_fails(self):
         with self.assertRaises(benchio.BenchError):
             testmode_post.evaluate(self.rows(0, 0, 0, 0, fin=0), 1.2)
         with self.assertRaises(benchio.BenchError):
             testmode_post.evaluate(self.rows(0, 0, 0, 0, fail=1), 1.2)
+
+    def test_reference_on_edge_fails(self):
+        for edge in ((1, 0, 0, 0), (0, 1, 0, 0)):
+            with self.assertRaises(benchio.BenchError):
+                testmode_post.evaluate(self.rows(0, 6e5, 0, 6e5, edge=edge), 1.2)
+
+    def test_frame_search_on_edge_is_a_failing_bound(self):
+        # V_T beyond the window: the tester reports the window's last word, 31/16 LSB above V_N
+        _, carry, cap9, cb, kb = testmode_post.evaluate(
+            self.rows(100.0, 6e5, 100.0 + 31 / 16 * self.lsb, 6e5, edge=(0, 0, 1, 0)), 1.2)
+        self.assertTrue(cb)
+        self.assertFalse(kb)
+        self.assertGreater(carry, 1.0)
 
     def test_script_needs_vref(self):
         with tempfile.TemporaryDirectory() as d:

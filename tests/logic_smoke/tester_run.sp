@@ -4,8 +4,8 @@
 * answer: comparator offset vos = +0.3 LSB and cap 9 heavy by e = 0.5 unit (0.5 LSB).
 * Expected words (lo, in LSB/16): phase 1 (511 -> 512, sel 0): floor(16 vos) = 4;
 * phase 2 (767 -> 768, sel 1): floor(16 (vos + e)) = 12; phase 3 (major carry, DAC sum e,
-* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; fail low; fin at falling edge 408.
-* Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 277):
+* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; no edge flag, fail low; fin at falling edge 255.
+* Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 167):
 * smp falls at t3, the state reaches the caps at t4, cmp_clk fires from f4 to t5, sdo is 0 at t1
 * (the last bit shifted out of the register, cleared by reset) and holds the frame's decision (0)
 * after t5. The logic bench (tests/logic) times sdo's edges.
@@ -27,9 +27,9 @@ ain [a_clk] [clk] abr
 
 * ---- TESTER ----
 atst [clk sdo eoc c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
-+ [rst_n pd tm sen sdi sel rep fin fail w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] tst
-atout [sel rep fin fail w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
-+ [a_sel a_rep a_fin a_fail a_w11 a_w10 a_w9 a_w8 a_w7 a_w6 a_w5 a_w4 a_w3 a_w2 a_w1 a_w0] dbr
++ [rst_n pd tm sen sdi sel rep fin fail edge w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] tst
+atout [sel rep fin fail edge w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0]
++ [a_sel a_rep a_fin a_fail a_edge a_w11 a_w10 a_w9 a_w8 a_w7 a_w6 a_w5 a_w4 a_w3 a_w2 a_w1 a_w0] dbr
 bword vword 0 v = (-2048*v(a_w11) + 1024*v(a_w10) + 512*v(a_w9) + 256*v(a_w8) + 128*v(a_w7)
 + + 64*v(a_w6) + 32*v(a_w5) + 16*v(a_w4) + 8*v(a_w3) + 4*v(a_w2) + 2*v(a_w1) + v(a_w0))/{vdd}
 * ideal input DAC
@@ -62,9 +62,9 @@ bcap vcaps 0 v = v(a_dp9)+v(a_dp8)+v(a_dp7)+v(a_dp6)+v(a_dp5)+v(a_dp4)+v(a_dp3)+
 .options noinit
 .control
 set num_threads = 1
-save vword vcaps a_sel a_rep a_fin a_fail a_smp a_cmpclk a_dp9 a_sdo
+save vword vcaps a_sel a_rep a_fin a_fail a_edge a_smp a_cmpclk a_dp9 a_sdo
 let tc = 1/12e6
-let tend = 409*tc
+let tend = 256*tc
 tran 0.1n $&tend
 let nfail = 0
 * the four reports: word and sel at the middle of each rep pulse
@@ -89,20 +89,21 @@ while k < 4
   end
   let k = k + 1
 end
-* fin at falling edge 408 (d_cosim and bridge delays 1 ns), fail never
+* fin at falling edge 255 (d_cosim and bridge delays 1 ns), fail and edge never
 meas tran tfin when v(a_fin) = 0.9 rise = 1
-let dfin = (tfin - 408*tc)/1n
+let dfin = (tfin - 255*tc)/1n
 meas tran failmax max v(a_fail)
-echo fin rises $&dfin ns after falling edge 408
-if dfin < 0 | dfin > 5 | failmax > 0.9
+meas tran edgemax max v(a_edge)
+echo fin rises $&dfin ns after falling edge 255
+if dfin < 0 | dfin > 5 | failmax > 0.9 | edgemax > 0.9
   echo FAIL fin or fail
   let nfail = nfail + 1
 end
-* first frame of phase 3: t1 at 289.5 tc
-let tf1 = 289.5*tc
-let tf3 = 291.5*tc
-let tf4 = 292.5*tc
-let tf5 = 293.5*tc
+* first frame of phase 3: t1 at 167.5 tc
+let tf1 = 167.5*tc
+let tf3 = 169.5*tc
+let tf4 = 170.5*tc
+let tf5 = 171.5*tc
 meas tran t_smpup when v(a_smp) = 0.9 rise = 1 from = $&tf1
 meas tran t_smpdn when v(a_smp) = 0.9 fall = 1 from = $&tf1
 meas tran t_dp9 when v(a_dp9) = 0.9 rise = 1 from = $&tf1

@@ -20,3 +20,38 @@ cut widened every phase, 425 clocks; the CI run of 7fc57f0 took 31 min on 8 core
 The tester's own smoke benches follow (fin at falling edge 408; the fail case at 40 LSB of
 offset).
 The converter and the figure are unchanged: a search that ends on the edge still fails the run.
+
+## Second fix: windows placed by a coarse first step (CI's CPU time)
+
+**Seen.** The test-mode bench was the largest share of CI's CPU time: 79 of 168 minutes in the
+clean-clone run of f79a6f2, eight runs of 408 clocks, 22 of the 34 conversions' worth of clocks
+spent bisecting +-16 and +-32 LSB windows from scratch (design review finding E4).
+
+**Fix.** The tester places each window by a coarse first step and bisects only about it, still
+to 1/16 LSB:
+- two conversions at +4 LSB above 0 V and above VREF/2 give codes c0 and c1. Above a transition
+  the codes count from it exactly, whatever cap 9 weighs (below it they carry the major-carry
+  error), and the points lie above it for an offset under 4 LSB (phase 2's about 16 LSB above,
+  with the array's gain error). The converter's own LSB is 256/(c1 - c0) nominal LSB, so V_N and
+  V_N2 are estimated to about half an LSB and each is searched +-1 LSB in five conversions;
+- the two test-frame searches (V_T, V_T9) bisect +-2 LSB about the normal-mode transition of the
+  same DAC state (V_N, V_N2), six frames each. A transition outside leaves the window's edge as
+  a lower bound (1.94 LSB or more), printed as the figure with a line saying so: it fails the
+  1 LSB rows rather than voiding the run, so a bad array still gets a failing figure. A normal-
+  mode search that ends on its edge still voids the run (no reference, no figure);
+- the conversion after reset is phase 1's coarse step (no discarded conversions), and each
+  phase's result is reported at the end, with the converter in power-down, so phase 2 starts on
+  the conversion after phase 1's last.
+255 clocks a run in place of 408: twelve conversions in place of 22 and twelve frames in place
+of nineteen. The tester's smoke benches follow (fin at falling edge 255; the edge case is cap 9
+three units heavy: the major-carry search ends on its window's edge, phase 3's report alone
+flags it).
+
+**Runs.** `signoff sim signoff/bulrush.toml testmode --corner tt --samples 0` (2026-12-24,
+build/signoff/lead_tm1 with the 293-clock first cut, build/signoff/lead_tm2 with the final
+tester): V_N 0.0732 mV, V_N2 572.39 mV, V_T 0.0732 mV, V_T9 572.53 mV in both, carry_err_lsb
+0, cap9_err_lsb 0.063, the same words as the run at reltol 1e-4 with the old tester
+(build/converge/tight_testmode_tt, 600 s of CPU against 300 s for the new tester at CI's
+settings, under the same load). The thresholds of all three corners agreed to the word between
+the two numerics (`make converge`, note *Convergence of the whole-converter benches*), so the
+search stays at 1/16 LSB.
