@@ -1,14 +1,15 @@
 * Bench conditions of bulrush-adc (the plan's section "Bench conditions and benches"), shared by
-* the whole-converter decks: VDDA ideal at {vdd}; VREF and VCM ideal behind 50 ohm; CLK 12 MHz,
+* the whole-converter decks: VDDA ideal at {vdd}; VREF and VCM ideal behind 50 ohm (rsrc); CLK 12 MHz,
 * 50% duty, 1 ns edges, behind 50 ohm; control pins behind 50 ohm; each input behind 100 ohm.
 * A deck that includes this file drives the ideal nodes vinp_s, vinn_s, rst_n_s, pd_s, tm_s,
 * sen_s and sdi_s itself. Rising clock edges (50%) at (k + 0.5) * tclk, k = 0, 1, ...
 .param tclk = {1/12e6}
 Vdda VDDA 0 {vdd}
+.param rsrc = 50 $ VREF and VCM source resistance; make impedance runs 0.5 and 200 ohm (signoff sim --at rsrc=...)
 Vvref vref_s 0 {vref}
-Rvref vref_s VREF 50
+Rvref vref_s VREF {rsrc}
 Vvcm vcm_s 0 {vcm}
-Rvcm vcm_s VCM 50
+Rvcm vcm_s VCM {rsrc}
 Vclk clk_s 0 pulse(0 {vdd} {0.5*tclk-0.5n} 1n 1n {0.5*tclk-1n} {tclk})
 Rclk clk_s CLK 50
 Rinp vinp_s VINP 100
