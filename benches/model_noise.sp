@@ -23,9 +23,11 @@ Vdr d dint 0
 Vdint dint 0 @VD@
 XM d g s @BULK@ @PAIR_MODEL@ @PAIR_PARAMS@
 Hout out 0 Vdr 1
-* a 10 kohm resistor beside it: its 4kTR checks that .noise runs right with this solver
-Rchk rn 0 10k
-Vrn rn 0 0
+* the solver's check, a divider of two 10 kohm resistors beside it: .noise of V(RN) must give
+* 4kT (R || R) at the corner's temperature, which the model bench checks to 2 %
+Vrck rin 0 dc 0 ac 1
+Rck1 rin rn 10k
+Rck2 rn 0 10k
 .control
 set num_threads=1
 op
@@ -35,8 +37,9 @@ echo "pair_op = $&gm $&id"
 noise v(out) vg dec 20 @FLO@ 100g
 setplot noise1
 wrdata @OUTFILE@ inoise_spectrum
-setplot noise2
-let sn = onoise_total
-echo "pair_onoise_total = $&sn"
+noise v(rn) vrck lin 1 1meg 1meg
+setplot noise3
+let rck = onoise_spectrum
+echo "check_onoise = $&rck"
 .endc
 .end

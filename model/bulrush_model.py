@@ -17,6 +17,9 @@ DAC operation), here on the array as extracted, with its parasitics.
    An event (plates moved together) draws from VREF the charge taken by the plates that sit
    on VREF after it: E = VREF * sum_{b on VREF} (S dV)_b. A conversion's reference energy is
    the sum over its events; tracking puts every plate back on VCM and costs VREF nothing.
+   Each top plate also carries its own load C_top to fixed nodes (the comparator's input in
+   reset, the open sampling switch's output): it is in C_FF, so it lowers every weight alike
+   and sets the full scale, FS = VREF C_T/(C_T + C_p) with C_p all the top plate's load.
 
 2. Decisions. Cap k in state s_k (+1: BPk at 0, BNk at VREF; -1 the reverse; 0: both at VCM)
    moves V(TOPP) - V(TOPN) by -s_k w_k VREF, with the differential weight
@@ -40,7 +43,8 @@ DAC operation), here on the array as extracted, with its parasitics.
    is added on each side.
 
 5. Quantisation. The ideal code is floor(512 (x + 1)); SNDR from a 4096-point coherent FFT,
-   peak INL from the code edges against an endpoint fit.
+   peak INL from the code edges against an endpoint fit; the full scale of a draw from the
+   same line (full_scale).
 """
 import math
 import re
@@ -468,6 +472,26 @@ def transition_inl(t):
 def peak_inl(w, scheme="emcs"):
     _, inl = inl_dnl(w, scheme)
     return np.abs(inl).max(axis=1)
+
+
+def full_scale(w, scheme="emcs"):
+    """Full scale FS (over VREF), centre and LSB of each draw, shape (draws,) each.
+
+    The endpoint line through t_1 and t_1023 gives LSB = (t_1023 - t_1)/1022; the 1024 codes
+    span 2 FS = 1024 LSB about the centre (t_1 + t_1023)/2, so an input clips beyond
+    centre +- FS. The gain error is g = 1/FS - 1: a top-plate load C_p besides the array's
+    C_T gives FS = C_T/(C_T + C_p), g = C_p/C_T."""
+    lo, _ = code_edges(w, scheme)
+    t1, t1023 = lo[:, 1], lo[:, 2 ** N_BITS - 1]
+    lsb = (t1023 - t1) / (2 ** N_BITS - 2)
+    return 2 ** (N_BITS - 1) * lsb, (t1 + t1023) / 2, lsb
+
+
+def code_gain(x, codes):
+    """Gain error g of codes against their inputs x (over VREF): the least-squares line
+    code = 512 (1 + g) x + c, as the transistors' codes give it."""
+    slope = np.polyfit(np.asarray(x, dtype=float), np.asarray(codes, dtype=float), 1)[0]
+    return float(slope / 2 ** (N_BITS - 1) - 1.0)
 
 
 # ------------------------------------------------------------------ sampling

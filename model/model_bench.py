@@ -12,13 +12,17 @@ SIGNOFF_TEMP, SIGNOFF_VREF, SIGNOFF_VCM. Every run below includes that header an
   unit     one cap_mim_m3_1 unit of the array's size at the corner (benches/model_unit.sp);
   dacsw    the switch capacitance of each bottom plate (benches/model_dacsw.sp);
   ron      the sampling switch's on-resistance over the input range (benches/model_ron.sp);
+  ctop     the top plates' own load: comparator input in reset, open switch (benches/model_ctop.sp);
   cmp      the comparator's integration phase (benches/model_cmp.sp);
+  cnode    its regenerating nodes' capacitance in reset, for their kT/C (benches/model_cnode.sp);
   noise    .noise of the input pair at that bias (benches/model_noise.sp);
-  offset   the comparator's offset, instances with the kit's mismatch on (benches/model_offset.sp).
+  offset   the comparator's offset, 30 instances with the kit's mismatch on (benches/model_offset.sp).
 
 Then the model (model/bulrush_model.py) prints energy_error_pct, sndr_db, inl_p95_lsb and
-emcs_saving_pct, and every parameter with the run it came from. Any failed run, missing
-measure or unreadable file ends the bench with a message and exit code 1.
+emcs_saving_pct, the model's gain against the transistors' on the power run's codes
+(gain_diff_pct), and every parameter with the run it came from. Any failed run, missing
+measure or unreadable file ends the bench with a message and exit code 1, and so does a
+comparator noise figure outside 0.8 to 1.5 of its hand estimate or a failed 4kTR check.
 
 By hand: signoff sim signoff/bulrush.toml model --corner tt --out build/signoff/NAME, or
 python3 model/model_bench.py from the project root with those variables set (a run folder's
@@ -57,9 +61,15 @@ N_POWER_CONV = 8
 GAMMA = 2.0 / 3.0
 DACSW_TW_NS = 62             # window per cap in the charge run
 DACSW_LOAD_F = 20e-15        # each plate's fixed load there: small beside the switch's own charge
-OFFSET_INSTANCES = 6
-OFFSET_RANGE_MV = 60.0       # bisection over +-30 mV (over 4 sigma of the recorded 5.4 mV)
-OFFSET_STEPS = 10            # to 59 uV
+OFFSET_INSTANCES = 30       # as the comparator's own offset row: six bound sigma only to 0.6..2.4x
+OFFSET_DECKS = 5             # of six instances each: seeds 1..5 at signoff's seed 1
+OFFSET_RANGE_MV = 120.0      # bisection over +-60 mV: 8 sigma of the 7.5 mV that 30 instances gave at tt
+OFFSET_STEPS = 10            # to 117 uV
+CTOP_LEVELS = 7              # top-plate levels 0, 0.2, ..., 1.2 V at VCM 0.6 V
+CTOP_TW_NS = 20              # window a level
+NOISE_RATIO = (0.8, 1.5)     # the pair's .noise figure against its hand estimate: outside, the run is wrong
+RCHECK_OHM = 5e3             # the noise deck's 10 k || 10 k divider
+RCHECK_TOL = 0.02
 _ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                      r"Timestep too small|no such command|Unable to open|Undefined parameter|"
                      r"is not a valid .* line|^Too (few|many) parameters|cannot open", re.M)
@@ -297,6 +307,64 @@ def bound_open(ron, c_s, t_track):
     return out
 
 
+def top_load(runner, vcm):
+    """The load a top plate carries besides the array, from the charge run (model_ctop.sp):
+    C = dQ/dV, the least-squares slope of Q(V) over the plates' range, for the comparator's
+    input in reset (both sides, averaged) and the open sampling switch's output."""
+    n, tw = CTOP_LEVELS, CTOP_TW_NS
+    lev = [-vcm + 2 * vcm * k / (n - 1) for k in range(n)]
+    pwl = ["0 %.6g" % lev[0]]
+    for k in range(1, n):
+        t0 = k * tw - 1
+        pwl.append("%dn %.6g %dn %.6g" % (t0, lev[k - 1], t0 + 1, lev[k]))
+    text = runner.run("ctop", runner.deck("model_ctop.sp", {
+        "PWL": " ".join(pwl), "NLEV": n, "TW_NS": tw, "TSTOP_NS": n * tw}))
+    rows = np.array(echoed(text, "ctop", 5, "ctop", rows=n - 1))
+    if np.any(np.abs(rows[:, 2:]) > 100) or not np.allclose(rows[:, 1] - rows[:, 0], lev[1] - lev[0], atol=1e-3):
+        raise BenchFail("ctop run: a window's charge or level was not measured: %s" % rows.tolist())
+    d = np.array(lev)
+    q = np.vstack([np.zeros(3), np.cumsum(rows[:, 2:], axis=0)]) * 1e-15      # Q_P, Q_N, Q_sw (C)
+    q[:, 1] = -q[:, 1]                                                         # INN moves the other way
+    slope = [float(np.polyfit(d, q[:, i], 1)[0]) for i in range(3)]
+    chord = np.diff(q, axis=0) / np.diff(d)[:, None]
+    if min(slope) <= 0:
+        raise BenchFail("ctop run: a load reads %s F" % slope)
+    return 0.5 * (slope[0] + slope[1]), slope[2], d + vcm, chord
+
+
+def comparator_devices(netlist_text):
+    """ngspice's names of the tail (between S and VDD) and of the input pair's devices (gate on
+    INP, on INN) inside bulrush_comparator, for their currents and gm in the transient."""
+    _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
+    devs = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5]
+    tail = [w for w in devs if {w[1], w[3]} == {"S", "VDD"} and w[2] not in ("INP", "INN")]
+    pairp = [w for w in devs if w[2] == "INP"]
+    pairn = [w for w in devs if w[2] == "INN"]
+    if len(tail) != 1 or len(pairp) != 1 or len(pairn) != 1:
+        raise BenchFail("bulrush_comparator: expected one tail device between S and VDD and one device with its gate"
+                        " on each of INP, INN; found %d, %d, %d" % (len(tail), len(pairp), len(pairn)))
+    return ["%s.m%s" % (w[0].lower(), w[5]) for w in (tail[0], pairp[0], pairn[0])]
+
+
+def probe_copy(netlist_text):
+    """bulrush_comparator as bulrush_comparator_probe, its regenerating nodes XP XN as ports."""
+    ports, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
+    nets = {w for words in lines for w in words[1:] if "=" not in w}
+    if not {"XP", "XN"} <= nets or {"XP", "XN"} & set(ports):
+        raise BenchFail("bulrush_comparator: no internal nets XP and XN to probe")
+    return "\n".join([".subckt bulrush_comparator_probe %s XP XN" % " ".join(ports)]
+                     + [" ".join(words) for words in lines] + [".ends bulrush_comparator_probe"])
+
+
+def node_cap(runner, netlist_text):
+    """C_X of the regenerating nodes in reset, to the differential mode (model_cnode.sp)."""
+    text = runner.run("cnode", runner.deck("model_cnode.sp", {"PROBE": probe_copy(netlist_text)}))
+    cxp, cxn = echoed(text, "cnode", 2, "cnode", rows=1)[0]
+    if not (0.5 < cxp < 500 and 0.5 < cxn < 500):
+        raise BenchFail("cnode run: C_X %.3g, %.3g fF" % (cxp, cxn))
+    return 0.5 * (cxp + cxn) * 1e-15, abs(cxp - cxn) * 1e-15
+
+
 def comparator_pair(netlist_text):
     """The input pair's device lines (gate on INP or INN) of bulrush_comparator."""
     _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
@@ -317,12 +385,29 @@ def comparator_pair(netlist_text):
 
 
 def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
-    text = runner.run("cmp", runner.deck("model_cmp.sp", {"VDD": vdd}))
-    t_int_ns, vs, vd, t_dec_ns, dec = echoed(text, "cmp", 5, "cmp", rows=1)[0]
-    if not (0 < t_int_ns < 20) or not (0 < t_dec_ns < 40) or dec < 0.5 * vdd:
-        raise BenchFail("cmp run: integration phase %.3g ns, RDY %.3g ns, decision %.3g V (0.5 mV input)"
-                        % (t_int_ns, t_dec_ns, dec))
+    """Input-referred noise of one decision: the pair's channel noise over the integration window
+    (.noise, an estimate) and the regenerating nodes' reset kT/C over the gain to them.
+
+      sigma_pair^2  = integral of 2 S_device(f) sinc^2(f T_int) df x gm_op/gm_win
+                      (hand: 4 gamma kT/(gm_win T_int))
+      sigma_reset^2 = 2 kT/C_X / A_X^2                                   (C_X to the differential mode)
+      sigma^2       = sigma_pair^2 + sigma_reset^2
+    S_device is the .noise density of one pair device at the window's mean bias, where its gm is
+    gm_op; the window's charge gain is G = gm_win T_int (the transient's integral of gm), so
+    the density is referred to the input through gm_win (for the thermal part, S ~ 1/gm)."""
+    tail, pairp, pairn = comparator_devices(netlist_text)
+    text = runner.run("cmp", runner.deck("model_cmp.sp", {"VDD": vdd, "TAIL": tail, "PAIRP": pairp, "PAIRN": pairn}))
+    t_int_ns, vs, vd, t_dec_ns, dec, t_lag_ns, gain_x, gm_win_us = echoed(text, "cmp", 8, "cmp", rows=1)[0]
+    if not (0 < t_int_ns < 20) or not (0 < t_dec_ns < 40) or dec < 0.5 * vdd or not (0 <= t_lag_ns < 2):
+        raise BenchFail("cmp run: integration phase %.3g ns from the tail's turn-on %.3g ns after CLK, RDY %.3g ns,"
+                        " decision %.3g V (0.5 mV input)" % (t_int_ns, t_lag_ns, t_dec_ns, dec))
+    gm_win = gm_win_us * 1e-6
+    if gain_x < 1 or gm_win <= 0:
+        raise BenchFail("cmp run: gain to the regenerating nodes %.3g at the end of integration, the pair's mean gm"
+                        " %.3g uS" % (gain_x, gm_win_us))
+    c_x, c_x_diff = node_cap(runner, netlist_text)
     t_int = t_int_ns * 1e-9
+    kt = bm.K_BOLTZMANN * (temp_c + 273.15)
     s_in = None
     gms = []
     for n, ((model, params, bulk), count) in enumerate(comparator_pair(netlist_text).items()):
@@ -333,6 +418,11 @@ def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
             "VS": "%.6g" % vs, "VD": "%.6g" % vd, "BULK": bulk, "PAIR_MODEL": model,
             "PAIR_PARAMS": params, "FLO": "%.6g" % flo, "OUTFILE": out}))
         gm, _ = echoed(text, "pair_op", 2, "noise", rows=1)[0]
+        rchk = echoed(text, "check_onoise", 1, "noise", rows=1)[0][0]
+        r_hand = math.sqrt(4 * kt * RCHECK_OHM)
+        if abs(rchk / r_hand - 1) > RCHECK_TOL:
+            raise BenchFail("noise run: the divider's .noise reads %.4g V/sqrt(Hz) against 4kTR's %.4g: "
+                            ".noise is not running right" % (rchk, r_hand))
         try:
             spec = np.array(read_table(out, 2))
         except BenchError as e:
@@ -344,25 +434,35 @@ def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
         s = count * spec[:, 1] ** 2
         s_in = s if s_in is None else s_in + s
     weight = np.sinc(f * t_int) ** 2
-    sigma = math.sqrt(trapezoid(s_in * weight, f))
-    kt = bm.K_BOLTZMANN * (temp_c + 273.15)
-    hand = math.sqrt(sum(2 * 4 * kt * GAMMA / g for g in gms) / 2 / (2 * t_int))
+    gm_op = float(np.mean(gms))
+    pair_sigma = math.sqrt(trapezoid(s_in * weight, f) * gm_op / gm_win)
+    pair_hand = math.sqrt(4 * GAMMA * kt / (gm_win * t_int))
+    ratio = pair_sigma / pair_hand
+    if not NOISE_RATIO[0] <= ratio <= NOISE_RATIO[1]:
+        raise BenchFail("noise run: the pair's .noise figure %.1f uV is %.2f of its hand estimate %.1f uV, "
+                        "outside %.1f to %.1f" % (pair_sigma * 1e6, ratio, pair_hand * 1e6, *NOISE_RATIO))
+    reset = math.sqrt(2 * kt / c_x) / gain_x
     white = float(np.interp(1.0 / (2 * t_int), f, s_in))
-    return {"sigma": sigma, "hand": hand, "t_int": t_int, "vs": vs, "vd": vd, "gm": float(np.mean(gms)),
-            "t_dec": t_dec_ns * 1e-9, "white": white}
+    return {"sigma": math.hypot(pair_sigma, reset), "hand": math.hypot(pair_hand, reset), "pair": pair_sigma,
+            "pair_hand": pair_hand, "ratio": ratio, "reset": reset, "c_x": c_x, "c_x_diff": c_x_diff,
+            "gain_x": gain_x, "t_int": t_int, "t_lag": t_lag_ns * 1e-9, "vs": vs, "vd": vd,
+            "gm": gm_op, "gm_win": gm_win, "t_dec": t_dec_ns * 1e-9, "white": white, "rcheck": rchk / r_hand}
 
 
 def comparator_offset(runner):
-    """Offset sigma over instances of the comparator with the kit's mismatch on (bisection)."""
-    n, vr, steps = OFFSET_INSTANCES, OFFSET_RANGE_MV, OFFSET_STEPS
+    """Offset sigma over OFFSET_INSTANCES instances of the comparator with the kit's mismatch on,
+    each bisected on its own; OFFSET_DECKS decks of equal share, deck k seeded with the header's
+    seed + k (one deck of 30 took 226 s at tt, five of six about 70 s: in one deck the step
+    control serves every instance's regeneration at once)."""
+    n, vr, steps = OFFSET_INSTANCES // OFFSET_DECKS, OFFSET_RANGE_MV, OFFSET_STEPS
     ids = range(1, n + 1)
     inst = "\n".join(".param vos%d = 0\nVip%d inp%d 0 {vcm + vos%d/2}\nVin%d inn%d 0 {vcm - vos%d/2}\n"
                      "X%d inp%d inn%d clk outp%d outn%d rdy%d vdd 0 bulrush_comparator\nCL%d outp%d 0 5f"
                      % ((i,) * 15) for i in ids)
     init = "\n".join("let lo%d = %g\nlet hi%d = %g" % (i, -vr / 2e3, i, vr / 2e3) for i in ids)
     alter = "\n".join("  let mid%d = (lo%d + hi%d)/2\n  alterparam vos%d = $&mid%d" % ((i,) * 5) for i in ids)
-    decide = "\n".join("  let vddm = -1\n  let od = -100\n  meas tran vddm find v(vdd) at=10n\n"
-                        "  meas tran od find v(outp%d) at=58n\n  if od lt -50\n    echo \"offset_missing = %d\"\n"
+    decide = "\n".join("  let vddm = -1\n  let od = -100\n  meas tran vddm find v(vdd) at=3n\n"
+                        "  meas tran od find v(outp%d) at=38n\n  if od lt -50\n    echo \"offset_missing = %d\"\n"
                         "  end\n  if od gt vddm/2\n    let hi%d = mid%d\n"
                         "  else\n    let lo%d = mid%d\n  end" % ((i,) * 6) for i in ids)
     report = "\n".join("let off%d = (lo%d + hi%d)/2*1e3\necho \"offset = %d $&off%d\"" % ((i,) * 5) for i in ids)
@@ -370,15 +470,24 @@ def comparator_offset(runner):
     text = read_text(runner.header)
     if len(re.findall(r"(?m)^\.param MC_MM_SWITCH=0\s*$", text)) != 1:
         raise BenchFail("header %s: expected one '.param MC_MM_SWITCH=0' line" % runner.header)
-    mm_header = os.path.join(runner.work, "header_mm.spice")
-    with open(mm_header, "w") as f:
-        f.write(re.sub(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text))
-    text = runner.run("offset", runner.deck("model_offset.sp", {
-        "INSTANCES": inst, "INIT": init, "ALTER": alter, "DECIDE": decide, "REPORT": report,
-        "SAVES": saves, "VR_MV": vr / 2, "NSTEP": steps, "MM_HEADER": mm_header}))
-    if re.search(r"(?m)^offset_missing = ", text):
-        raise BenchFail("offset run: a decision was not read")
-    offs = np.array([o for _, o in echoed(text, "offset", 2, "offset", rows=n)])
+    seeds = re.findall(r"(?m)^\.option seed=(\d+)\s*$", text)
+    if len(seeds) != 1:
+        raise BenchFail("header %s: expected one '.option seed=N' line" % runner.header)
+    offs = []
+    for k in range(OFFSET_DECKS):
+        mm_header = os.path.join(runner.work, "header_mm%d.spice" % k)
+        with open(mm_header, "w") as f:
+            f.write(re.sub(r"(?m)^\.option seed=\d+\s*$", ".option seed=%d" % (int(seeds[0]) + k),
+                           re.sub(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)))
+        out = runner.run("offset%d" % k, runner.deck("model_offset.sp", {
+            "INSTANCES": inst, "INIT": init, "ALTER": alter, "DECIDE": decide, "REPORT": report,
+            "SAVES": saves, "VR_MV": vr / 2, "NSTEP": steps, "MM_HEADER": mm_header}))
+        if re.search(r"(?m)^offset_missing = ", out):
+            raise BenchFail("offset run %d: a decision was not read" % k)
+        offs.append([o for _, o in echoed(out, "offset", 2, "offset%d" % k, rows=n)])
+    if any(np.allclose(offs[j], offs[k]) for k in range(OFFSET_DECKS) for j in range(k)):
+        raise BenchFail("offset run: two decks drew the same offsets: their seeds took no effect")
+    offs = np.concatenate(offs)
     if np.any(np.abs(offs) > 0.99 * vr / 2):
         raise BenchFail("offset run: an instance's offset lies outside +-%g mV: %s" % (vr / 2, offs))
     if np.ptp(offs) < vr / 2 ** steps * 4:
@@ -402,6 +511,19 @@ def sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amplitude, phase=0.1, n_ff
         alpha, beta = bm.track_coefficients(v_in, t_track, tau)
         held.append(bm.sample_sequence(alpha, beta, vcm))
     return (held[0] - held[1]) / vref, held
+
+
+def draw_record(w, v_os, rng, sigma_n, sigma_ktc, sample):
+    """One mismatch draw's coherent record, its tone AMPLITUDE_DBFS below the draw's own full
+    scale, and its clipping margin in LSB: the codes span centre +- FS on the input less the
+    offset, so margin = FS - amplitude - |v_os - centre|. sample(a) gives the held inputs for
+    the amplitude a (over VREF); sigma_n, sigma_ktc over VREF. Returns codes, margin, FS."""
+    fs, centre, lsb = (float(v[0]) for v in bm.full_scale(w[None]))
+    a = 10 ** (AMPLITUDE_DBFS / 20) * fs
+    x_s = sample(a)
+    noise = rng.standard_normal((x_s.size, bm.N_BITS)) * sigma_n
+    x = x_s + rng.standard_normal(x_s.size) * sigma_ktc
+    return bm.convert(x, w, v_os, noise), (fs - a - abs(v_os - centre)) / lsb, fs
 
 
 def main():
@@ -428,7 +550,8 @@ def main():
         unit_c = unit_values(runner, netlist.unit_sizes())
         cu = float(np.mean(list(unit_c.values())))
         c_sw, q_idle = switch_caps(runner, vref, vcm)
-        array = bm.Array(netlist, unit_c, c_sw)
+        c_cmp, c_boot, v_top, chord = top_load(runner, vcm)
+        array = bm.Array(netlist, unit_c, c_sw, c_top=c_cmp + c_boot)
         c_s = float(np.mean(array.sampled_c()))
         lev, ron, ton, boost = sampling_switch(runner)
         flo = FS / N_FFT
@@ -456,8 +579,10 @@ def main():
     t_track = 2 * TCLK - float(ton[ton > 0].max())     # where the boost was found at all
     open_at = lev[~np.isfinite(ron)]
     ron = bound_open(ron, c_s, t_track)
+    w_nom = array.weights()[0]
+    fs_nom = float(bm.full_scale(w_nom[None])[0][0])
     amp = 10 ** (AMPLITUDE_DBFS / 20)
-    x_s, held = sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amp)
+    x_s, held = sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amp * fs_nom)
     ph = 2 * np.pi * FIN_BIN * np.arange(N_FFT) / N_FFT
     basis = np.stack([np.sin(ph), np.cos(ph), np.ones(N_FFT)], axis=1)
     fit = basis @ np.linalg.lstsq(basis, x_s, rcond=None)[0]
@@ -465,16 +590,18 @@ def main():
     kt = bm.K_BOLTZMANN * (temp + 273.15)
     ktc = math.sqrt(kt / c_s)
     sigma_n = cmp["sigma"]
-    w_nom = array.weights()[0]
     rng = np.random.default_rng(SEED_SNDR)
-    sndrs = []
+    sndrs, margins, fss = [], [], []
     for _ in range(SNDR_DRAWS):
         w = array.weights(array.draw(1, bm.A_MIM_REF, rng))[0]
         os_ = rng.standard_normal() * sigma_os / vref
-        noise = rng.standard_normal((N_FFT, bm.N_BITS)) * sigma_n / vref
-        x = x_s + rng.standard_normal(N_FFT) * math.sqrt(2) * ktc / vref
-        sndrs.append(bm.sndr_db(bm.convert(x, w, os_, noise), FIN_BIN))
+        codes_d, margin, fs = draw_record(w, os_, rng, sigma_n / vref, math.sqrt(2) * ktc / vref,
+                                          lambda a: sampled_inputs(lev, ron, c_s, t_track, vref, vcm, a)[0])
+        sndrs.append(bm.sndr_db(codes_d, FIN_BIN))
+        margins.append(margin)
+        fss.append(fs)
     sndr = bm.worst(sndrs, higher_is_better=True)
+    clip_margin = bm.worst(margins, higher_is_better=True)
     sndr_nom = bm.sndr_db(bm.convert(x_s, w_nom), FIN_BIN)
 
     def inl_p95(a_mim, seed):
@@ -488,8 +615,12 @@ def main():
     inl95, peaks = inl_p95(bm.A_MIM_REF, SEED_INL)
     inl95_047, _ = inl_p95(bm.A_MIM_COMBINED, SEED_INL)
     inl_nom = float(bm.peak_inl(w_nom[None])[0])
-    model_codes = bm.convert(np.array([read_params(os.path.join(root, "tests", "cases", "power_codes.sp"))
-                                       ["pw_x%d" % i] for i in range(1, N_POWER_CONV + 1)]), w_nom)
+    # ---- full scale: the model's codes against the transistors' on the power run's inputs
+    x_pw = np.array([read_params(os.path.join(root, "tests", "cases", "power_codes.sp"))["pw_x%d" % i]
+                     for i in range(1, N_POWER_CONV + 1)])
+    model_codes = bm.convert(x_pw, w_nom)
+    gain_tr, gain_mc = bm.code_gain(x_pw, codes), bm.code_gain(x_pw, model_codes)
+    gain_model = 1 / fs_nom - 1
 
     # ---- print: parameters with their runs, then the four figures
     def p(name, value, fmt, src):
@@ -508,7 +639,11 @@ def main():
     p("c_top_gnd_ff", netlist.parasitic("TOPP", "0") * 1e15, "%.1f", "TOPP to VSS and substrate, extracted C lines")
     p("c_top_topn_ff", netlist.parasitic("TOPP", "TOPN") * 1e15, "%.1f", "TOPP to TOPN, extracted C lines")
     p("c_top_plates_ff", c_tb * 1e15, "%.1f", "TOPP to the bottom plates besides the units (part of the weights), extracted")
-    p("c_sampled_pf", c_s * 1e12, "%.4f", "top plate in tracking, extracted array %s" % at)
+    p("c_top_cmp_ff", c_cmp * 1e15, "%.2f", "comparator input in reset, dQ/dV over the top plate's 0..%.1f V, "
+      "charge run %s (chord per 0.2 V step %s fF)" % (2 * vcm, at, " ".join("%.1f" % (c * 1e15) for c in chord[:, 0])))
+    p("c_top_switch_ff", c_boot * 1e15, "%.2f", "open sampling switch's output, the same run (chord %s fF)"
+      % " ".join("%.1f" % (c * 1e15) for c in chord[:, 2]))
+    p("c_sampled_pf", c_s * 1e12, "%.4f", "top plate in tracking: extracted array, comparator and switch %s" % at)
     p("c_bp9_gnd_ff", netlist.parasitic("BP9", "0") * 1e15, "%.1f", "extracted C lines")
     p("c_bp8_bp9_ff", netlist.parasitic("BP8", "BP9") * 1e15, "%.1f", "extracted C lines")
     for k in sorted(c_sw, reverse=True):
@@ -529,20 +664,40 @@ def main():
     p("tau_max_ns", (ron.max() + R_SOURCE) * c_s * 1e9, "%.3f", "(ron_max + 100 ohm) x c_sampled")
     p("settle_err_max_lsb", settle_err_lsb, "%.3f", "sampled sine less its best-fit sine (amplitude, phase, DC): settling and signal-dependent lag")
     p("ktc_uv", ktc * 1e6, "%.1f", "sqrt(kT/C_sampled), each side")
-    p("cmp_t_int_ns", cmp["t_int"] * 1e9, "%.3f", "comparator transient %s, CLK to mean(XP,XN) = VDD/4" % at)
+    p("cmp_t_int_ns", cmp["t_int"] * 1e9, "%.3f", "comparator transient %s, the tail's turn-on (10 %% of its peak "
+      "current) to mean(XP,XN) = VDD/4" % at)
+    p("cmp_t_tail_ns", cmp["t_lag"] * 1e9, "%.3f", "the same run, CLK's 50 % rise to the tail's turn-on")
     p("cmp_t_dec_ns", cmp["t_dec"] * 1e9, "%.3f", "comparator transient %s, CLK to RDY at 0.5 mV" % at)
     p("cmp_vs_int_v", cmp["vs"], "%.3f", "comparator transient %s, tail node mean over T_int" % at)
-    p("pair_gm_us", cmp["gm"] * 1e6, "%.1f", "input pair operating point %s at the integration bias" % at)
+    p("pair_gm_us", cmp["gm"] * 1e6, "%.1f", "input pair operating point %s at the window's mean bias" % at)
+    p("pair_gm_win_us", cmp["gm_win"] * 1e6, "%.1f", "the pair's gm averaged over the window in the transient, "
+      "(1/T_int) integral of gm dt")
     p("cmp_noise_density_nv", math.sqrt(cmp["white"]) * 1e9, "%.2f", ".noise %s, pair input-referred at 1/(2 T_int), nV/sqrt(Hz)" % at)
-    p("cmp_noise_uv", sigma_n * 1e6, "%.1f", ".noise of the pair %s over sinc^2(f T_int) from fs/4096 (estimate)" % at)
-    p("cmp_noise_hand_uv", cmp["hand"] * 1e6, "%.1f", "hand estimate 4 gamma kT/(gm T_int), pair thermal only")
+    p("cmp_noise_pair_uv", cmp["pair"] * 1e6, "%.1f", ".noise of the pair %s over sinc^2(f T_int) from fs/4096 "
+      "(thermal and flicker), referred through gm_win" % at)
+    p("cmp_noise_pair_hand_uv", cmp["pair_hand"] * 1e6, "%.1f", "hand estimate 4 gamma kT/(gm_win T_int), gamma 2/3, "
+      "pair thermal only")
+    p("cmp_noise_ratio", cmp["ratio"], "%.3f", "the two: the bench fails outside %.1f to %.1f" % NOISE_RATIO)
+    p("noise_check_4ktr", cmp["rcheck"], "%.4f", ".noise of a 10 k || 10 k divider over sqrt(4kTR), the same deck")
+    p("cmp_c_x_ff", cmp["c_x"] * 1e15, "%.2f", "regenerating node XP (XN) to the differential mode in reset, AC run %s "
+      "(XP, XN differ by %.2f fF)" % (at, cmp["c_x_diff"] * 1e15))
+    p("cmp_gain_x", cmp["gain_x"], "%.2f", "(V(XP) - V(XN))/(V(INP) - V(INN)) at the end of integration, comparator transient")
+    p("cmp_noise_reset_uv", cmp["reset"] * 1e6, "%.1f", "reset kT/C of XP, XN at the input: sqrt(2kT/C_X)/A_X")
+    p("cmp_noise_uv", sigma_n * 1e6, "%.1f", "pair and reset in quadrature, the model's decision noise (estimate)")
+    p("cmp_noise_hand_uv", cmp["hand"] * 1e6, "%.1f", "pair's hand estimate and reset in quadrature")
     p("cmp_offset_sigma_mv", sigma_os * 1e3, "%.2f", "%d comparator instances, kit mismatch on, %s; static: "
       "removed by the endpoint fit, DC in the spectrum (values %s mV)" % (OFFSET_INSTANCES, at, " ".join("%.1f" % (o,) for o in offs)))
+    p("cmp_offset_max_mv", float(np.abs(offs).max()), "%.2f", "largest of the %d instances" % OFFSET_INSTANCES)
     p("a_mim_pct_um", bm.A_MIM_REF * 100, "%.2f", "SkyWater SKY130 device models, cap_mim_m3_1 local mismatch "
       "(reference set); combined set 0.47 %*um")
     p("sigma_unit_pct", bm.A_MIM_REF / math.sqrt(netlist.units[0][2] * netlist.units[0][3]) * 100, "%.3f", "A/sqrt(W L)")
     print("# transistor codes %s; the model's nominal array gives %s for the same inputs"
           % (" ".join(map(str, codes)), " ".join(map(str, model_codes))))
+    p("gain_tr_pct", gain_tr * 100, "%.3f", "transistors, power transient %s: least-squares code line over its 8 inputs" % at)
+    p("gain_model_codes_pct", gain_mc * 100, "%.3f", "model's nominal array, the same inputs and line")
+    p("gain_model_pct", gain_model * 100, "%.3f", "model's nominal array, endpoint line of its code edges")
+    p("fs_model_v", fs_nom * vref, "%.4f", "model's full scale +-VREF/(1+g), nominal array")
+    p("fs_tr_v", vref / (1 + gain_tr), "%.4f", "transistors' full scale +-VREF/(1+g) from gain_tr_pct")
     p("e_vref_tr_pj", e_tr * 1e12, "%.4f", "power transient %s, conversions 1..8" % at)
     p("e_vref_tr_cu", e_tr / cuv, "%.1f", "the same in Cu*VREF^2 (Cu = unit_c at this corner)")
     p("e_vref_model_pj", e_model * 1e12, "%.4f", "model, EMCS reset first, same codes")
@@ -552,12 +707,17 @@ def main():
     p("e_mcs_all_cu", e_mcs / cuv, "%.1f", "model, all 1024 codes, plain MCS")
     p("sndr_nominal_db", sndr_nom, "%.2f", "no mismatch, no noise: settling, lag and quantisation")
     p("sndr_best_db", max(sndrs), "%.2f", "best of the %d draws" % SNDR_DRAWS)
+    p("tone_dbfs_vref", 20 * math.log10(amp * min(fss)), "%.2f", "the tone against +-VREF, the draw with the least "
+      "full scale; each draw plays %.1f dB below its own full scale" % -AMPLITUDE_DBFS)
+    p("clip_margin_lsb", clip_margin, "%.2f", "least over the %d draws of FS - amplitude - |offset - centre|, "
+      "in the draw's LSB (noise peaks aside)" % SNDR_DRAWS)
     p("inl_nominal_lsb", inl_nom, "%.3f", "no mismatch")
     p("inl_p95_047_lsb", inl95_047, "%.3f", "comparison only: the combined set's 0.47 %*um")
     p("inl_median_lsb", float(np.median(peaks)), "%.3f", "%d draws, 2.8 %%*um" % INL_DRAWS)
     print("# CPU of the block runs %s: %.0f s (children)" % (at, cpu.ru_utime + cpu.ru_stime))
     bm_fig = [("energy_error_pct", err, "%.2f"), ("sndr_db", sndr, "%.2f"), ("inl_p95_lsb", inl95, "%.3f"),
-              ("emcs_saving_pct", (1 - e_emcs / e_mcs) * 100, "%.2f")]
+              ("emcs_saving_pct", (1 - e_emcs / e_mcs) * 100, "%.2f"),
+              ("gain_diff_pct", abs(gain_mc - gain_tr) * 100, "%.3f")]
     for name, v, fmt in bm_fig:
         print(("%s = " + fmt) % (name, v))
 

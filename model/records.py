@@ -12,7 +12,8 @@ are the printed figures. Per corner, under OUT/<corner>/:
                   |INL| per code over the draws (1024-code, endpoint fit, 2.8 %*um)
   histograms.csv  peak |INL| and peak |DNL| of each draw (for their histograms)
   spectrum.csv    bin, frequency, power in dBFS of a 65536-point coherent record of the worst
-                  of the SNDR draws (noise, mismatch, settling), and of the nominal array
+                  of the SNDR draws (noise, mismatch, settling), and of the nominal array, each
+                  tone 0.5 dB below its own draw's full scale (the top plates' load included)
   summary.json    the figures and the parameters they came from
 """
 import argparse
@@ -55,7 +56,7 @@ def read_parameters(run_dir):
                 except ValueError:
                     raise RecordError("%s: unreadable line %r" % (path, line))
     need = ["unit_c_ff", "t_on_ns", "cmp_noise_uv", "cmp_offset_sigma_mv", "vref_v", "vcm_v", "temp_c",
-            "sndr_db", "inl_p95_lsb"]
+            "sndr_db", "inl_p95_lsb", "c_top_cmp_ff", "c_top_switch_ff"]
     missing = [n for n in need if n not in params]
     if missing:
         raise RecordError("%s lacks %s" % (path, " ".join(missing)))
@@ -74,7 +75,8 @@ def corner_model(run_dir, params):
     c_sw = {k: params["c_sw%d_ff" % k] * 1e-15 for k in range(1, 10) if "c_sw%d_ff" % k in params}
     if len(c_sw) != 9:
         raise RecordError("%s: switch capacitances of caps 1..9 missing" % run_dir)
-    array = bm.Array(netlist, {sizes[0]: params["unit_c_ff"] * 1e-15}, c_sw)
+    c_top = (params["c_top_cmp_ff"] + params["c_top_switch_ff"]) * 1e-15
+    array = bm.Array(netlist, {sizes[0]: params["unit_c_ff"] * 1e-15}, c_sw, c_top=c_top)
     lev = np.array([0.2 * k for k in range(7)])
     names = ["ron_%02d_ohm" % round(v * 10) for v in lev]
     if any(n not in params for n in names):
@@ -127,21 +129,23 @@ def record(run_dir, out_root):
     # a long spectrum: the worst of the draws, and the nominal array
     c_s = float(np.mean(array.sampled_c()))
     t_track = 2 * mb.TCLK - params["t_on_ns"] * 1e-9
-    amp = 10 ** (mb.AMPLITUDE_DBFS / 20)
-    x_s, _ = mb.sampled_inputs(lev, ron, c_s, t_track, vref, vcm, amp, n_fft=SPECTRUM_N, fin_bin=SPECTRUM_BIN)
     ktc = math.sqrt(bm.K_BOLTZMANN * (params["temp_c"] + 273.15) / c_s)
     sigma_n = params["cmp_noise_uv"] * 1e-6
+
+    def sample(a):
+        return mb.sampled_inputs(lev, ron, c_s, t_track, vref, vcm, a, n_fft=SPECTRUM_N, fin_bin=SPECTRUM_BIN)[0]
+
     worst, worst_codes = math.inf, None
     for _ in range(SPECTRUM_DRAWS):
         w = array.weights(array.draw(1, bm.A_MIM_REF, rng))[0]
         os_ = rng.standard_normal() * params["cmp_offset_sigma_mv"] * 1e-3 / vref
-        noise = rng.standard_normal((SPECTRUM_N, bm.N_BITS)) * sigma_n / vref
-        x = x_s + rng.standard_normal(SPECTRUM_N) * math.sqrt(2) * ktc / vref
-        codes = bm.convert(x, w, os_, noise)
+        codes, _, _ = mb.draw_record(w, os_, rng, sigma_n / vref, math.sqrt(2) * ktc / vref, sample)
         s = bm.sndr_db(codes, SPECTRUM_BIN)
         if s < worst:
             worst, worst_codes = s, codes
-    nominal = bm.convert(x_s, array.weights()[0])
+    w_nom = array.weights()[0]
+    fs_nom = float(bm.full_scale(w_nom[None])[0][0])
+    nominal = bm.convert(sample(10 ** (mb.AMPLITUDE_DBFS / 20) * fs_nom), w_nom)
     sw, sn = spectrum_db(worst_codes), spectrum_db(nominal)
     write_csv(os.path.join(out, "spectrum.csv"), ["bin", "freq_hz", "worst_dbfs", "nominal_dbfs"],
               [[k, "%.2f" % (k * mb.FS / SPECTRUM_N), "%.2f" % sw[k], "%.2f" % sn[k]] for k in range(sw.size)])

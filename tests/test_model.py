@@ -37,7 +37,14 @@ def small_netlist(extra=""):
 
 
 class Energy(unittest.TestCase):
-    """The plan's and the method paper's figures on the ideal array (Cu = VREF = 1)."""
+    """Average reference energy on the ideal array (Cu = VREF = 1), computed here from charge
+    conservation: 148.8 Cu*VREF^2 for EMCS with the reset first and 170.2 for plain MCS over the
+    1024 codes of the 10-bit array. Neither number is in the method paper (*Enhanced SAR ADC
+    Energy Efficiency from the Early Reset Merged Capacitor Switching Algorithm*), which plots
+    energy per code for 12 bits and states the averages only as savings: 12.5 % on a uniform input
+    and 18.4 % on a Gaussian one (section III), and about 10 % in transistor runs of a 10-bit
+    converter (section IV). The two averages give the paper's uniform-input 12.5 % on 10 bits too,
+    which the first test checks."""
 
     def test_emcs_reset_first_and_mcs(self):
         s = ideal_schur()
@@ -157,6 +164,64 @@ class Codes(unittest.TestCase):
         dnl, _ = bm.inl_dnl(w, "mcs")
         self.assertTrue(np.allclose(dnl[0, 510:512], 1.0, atol=0.05))
         self.assertLess(float(np.abs(np.delete(dnl[0], [510, 511])).max()), 0.05)
+
+
+class FullScale(unittest.TestCase):
+    """The full scale that the top plates' own load sets (FS = C_T/(C_T + C_p)) and its checks."""
+
+    def test_ideal_full_scale(self):
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}).weights()
+        fs, centre, lsb = bm.full_scale(w)
+        self.assertAlmostEqual(float(fs[0]), 1.0, places=12)
+        self.assertAlmostEqual(float(centre[0]), 0.0, places=12)
+        self.assertAlmostEqual(float(lsb[0]), 1 / 512, places=15)
+
+    def test_top_load_sets_gain(self):
+        # 512 units a side and 25.6 units of top-plate load: g = 25.6/512 = 5 %
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}, c_top=25.6).weights()
+        fs, _, _ = bm.full_scale(w)
+        self.assertAlmostEqual(1 / float(fs[0]) - 1, 0.05, places=9)
+        x = np.linspace(-0.9, 0.9, 8) + 0.3 / 512
+        self.assertAlmostEqual(bm.code_gain(x, bm.convert(x, w[0])), 0.05, delta=0.002)
+        self.assertAlmostEqual(bm.code_gain(x, bm.ideal_codes(x)), 0.0, delta=0.002)
+
+    def test_tone_sits_below_each_draws_full_scale(self):
+        w = bm.Array(bm.ideal_netlist(), {(1.0, 1.0): 1.0}, c_top=25.6).weights()[0]
+        rng = np.random.default_rng(1)
+        amps = []
+
+        def sample(a):
+            amps.append(a)
+            return bm.coherent_sine(4096, 2039, a)
+
+        codes, margin, fs = mb.draw_record(w, 0.0, rng, 0.0, 0.0, sample)
+        self.assertAlmostEqual(amps[0], 10 ** (-0.5 / 20) / 1.05, places=9)
+        self.assertAlmostEqual(margin, (1 - 10 ** (-0.5 / 20)) * 512, places=6)
+        self.assertTrue(0 < codes.min() and codes.max() < 1023)
+        # an offset of 40 LSB eats the 28.7 LSB margin: the record clips
+        _, margin, _ = mb.draw_record(w, 40 / 512 / 1.05, rng, 0.0, 0.0, sample)
+        self.assertAlmostEqual(margin, (1 - 10 ** (-0.5 / 20)) * 512 - 40, places=6)
+
+
+class ComparatorRuns(unittest.TestCase):
+    def cell(self):
+        with open(os.path.join(ROOT, "cir", "bulrush_comparator.sp")) as f:
+            return f.read()
+
+    def test_devices_found_in_the_cell(self):
+        tail, pairp, pairn = mb.comparator_devices(self.cell())
+        self.assertTrue(tail.startswith("xmt.m") and "pfet" in tail)
+        self.assertTrue(pairp.endswith("pfet_01v8_lvt") and pairn.endswith("pfet_01v8_lvt"))
+        self.assertNotEqual(pairp, pairn)
+
+    def test_probe_copy_brings_out_the_regenerating_nodes(self):
+        text = mb.probe_copy(self.cell())
+        first = text.split("\n")[0].split()
+        self.assertEqual(first[:2], [".subckt", "bulrush_comparator_probe"])
+        self.assertEqual(first[-2:], ["XP", "XN"])
+        self.assertEqual(text.count("\n") + 1, len(bm.subckt_lines(self.cell(), "bulrush_comparator")[1]) + 2)
+        with self.assertRaises(mb.BenchFail):
+            mb.probe_copy(self.cell().replace(" XP ", " XQ "))
 
 
 class Sampling(unittest.TestCase):

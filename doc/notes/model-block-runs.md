@@ -10,6 +10,17 @@ redefined switch did draw. *Fix:* each instance bisected on its own, a fresh tra
 (the kit's _mm sections differ only there). At most 50 ps a step: at 0.1 ns the thresholds moved
 by 1 to 2 mV. *Figures:* sigma 2.52 (tt), 3.96 (ss_cold), 2.24 mV (ff_hot) over six instances.
 
+**Comparator offset from 30 instances.** *Seen:* one deck of 30 instances (one seed) took 226 s
+at tt against 18 s for six, and gave sigma 7.49 mV where the first six had given 2.52 mV.
+*Cause:* in one transient the step control serves every instance's regeneration at once, so the
+cost grew faster than the count; six instances bound sigma only to within 0.6 to 2.4 times.
+*Fix:* five decks of six, deck k with the header's seed + k, each decision 5 ns after the
+transient starts in place of 25 (the same offsets to the bisection's word: 14 s a deck against
+18), the range widened to +-60 mV (10 steps, 117 uV). *Figures* (`signoff sim
+signoff/bulrush.toml model --corner C --out build/signoff/mdl_v2_C`, 2026-12-24): sigma 6.45
+(tt), 5.34 (ss_cold), 5.88 mV (ff_hot), largest 15.6, 13.0, 13.4 mV, against the plan's 3 mV;
+the five decks take about 70 s at tt.
+
 **Switch capacitance (dacsw charge run).** *Seen:* the VREF charge a plate visit of caps 5..1
 (identical switches) read 8.8 fF at a 0.1 ns step and 6.5 fF at 0.02 ns (trapezoidal), with the
 plates loaded by their array share, whose charge swamps the switch's. *Fix:* 20 fF loads, Gear,

@@ -21,3 +21,46 @@ fs/4096. Sparse solver (KLU breaks .noise). Check: the hand estimate 4 gamma kT/
 **Figures** (`signoff sim signoff/bulrush.toml model --corner C --out build/signoff/model_N`):
 tt 489 uV (hand 455), ss_cold 376 (364), ff_hot 505 (460); T_int 0.23, 0.41, 0.18 ns. An estimate
 of the pair alone, stated so: the latch adds during regeneration, after the gain.
+
+## The window, the bias and the reset noise (review finding D6)
+
+**Seen.** The window T_int ran from CLK's 50 % rise, about 40 ps before the tail conducts
+(the clock buffer's delay), and the pair's bias was the mean of the tail and drain nodes over
+that window, which took in the tail node still at its reset level (0.76 V at tt): gm 229 uS at
+tt. The regenerating nodes' reset kT/C was left out, and the deck's 4kTR check resistor sat
+across a 0 V source, so it made no noise and checked nothing; the hand estimate was printed,
+never compared.
+
+**Cause.** With the pair's gm varying over the window, gm at the mean bias times T_int is not the
+window's charge gain G = integral of gm dt, which is what refers the channel noise to the input
+(sigma^2 = 4 gamma kT/G): the old pairing underestimated G by 27 % at tt. Starting the window at
+the tail's turn-on alone (the review's 9 % more noise) shortens T_int but also lifts the mean
+bias: gm 425 uS, and the figure fell, not rose.
+
+**Fix.** T_int from the tail's turn-on (its current at 10 % of its peak) to mean(XP, XN) = VDD/4;
+the pair's gm integrated over that window in the transient gives gm_win = G/T_int, and the .noise
+density at the mean bias is referred through it (S scales as 1/gm for the thermal part). The
+reset NMOS leave kT/C on XP and XN: C_X to the differential mode from an AC run with XP and XN
+held at 0 V in reset (benches/model_cnode.sp), referred to the input by the gain A_X =
+(V(XP) - V(XN))/(V(INP) - V(INN)) at the end of the window. The bench fails when the pair's
+.noise figure lies outside 0.8 to 1.5 of 4 gamma kT/(gm_win T_int), gamma 2/3, and when the
+divider of two 10 kohm resistors in the noise deck reads more than 2 % from sqrt(4kT x 5 kohm).
+
+**Figures** (`signoff sim signoff/bulrush.toml model --corner C --out build/signoff/mdl_v2_C`,
+2026-12-24):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| T_int (ns), tail's turn-on after CLK (ns) | 0.190, 0.042 | 0.360, 0.050 | 0.144, 0.034 |
+| gm at the mean bias, gm_win (uS) | 425, 382 | 306, 302 | 532, 424 |
+| pair, .noise (uV), its hand estimate, ratio | 429, 389, 1.10 | 311, 281, 1.11 | 514, 465, 1.11 |
+| C_X (fF), A_X | 8.49, 6.2 | 8.60, 17.7 | 8.61, 3.3 |
+| reset kT/C at the input (uV) | 158 | 49 | 324 |
+| total, the model's decision noise (uV) | 457 | 315 | 607 |
+| 4kTR check (read over expected) | 1.0000 | 1.0000 | 1.0000 |
+
+The earlier figures were 489, 376 and 505 uV. At ff_hot the regenerating nodes reach VDD/4
+after a short window with little gain (A_X 3.3), so their reset noise is a third of the total,
+and the figure exceeds the plan's 0.59 mV (0.25 LSB) comparator budget by 3 %. Dividing by A_X
+at the end of the window is pessimistic: the input keeps integrating while regeneration starts, the reset charge
+does not.
