@@ -1,5 +1,5 @@
 bulrush_dacsw block bench: cap-9 steps into the array as load, energy, power-down current, overlap
-* VREF and VCM are ideal sources behind 50 ohm; VDD is ideal.  Each plate BPk/BNk has its
+* VREF and VCM are ideal sources behind rsrc = 50 ohm; VDD is ideal.  Each plate BPk/BNk has its
 * 2^(k-1) x 10.1 fF (cap 0: 10.1 fF) to the top node of its side, plus 3% of that to ground for the
 * bottom-plate parasitic; each top node has 50 fF of wiring to ground and a 1 Tohm bleed to 0.6 V so
 * that the operating point exists (tau 5 s: no effect in the run).  Plain capacitors, bench side.
@@ -17,9 +17,10 @@ bulrush_dacsw block bench: cap-9 steps into the array as load, energy, power-dow
 .param cu = 10.1f
 Vdd vdd 0 {vdd}
 Vrefs refs 0 {vref}
-Rref refs vref 50
+.param rsrc = 50 $ VREF and VCM source resistance (the row's 50 ohm; --at rsrc= runs the accepted 0.5 to 200 ohm)
+Rref refs vref {rsrc}
 Vcms cms 0 {vcm}
-Rcm cms vcm 50
+Rcm cms vcm {rsrc}
 Vtb tb 0 0.6
 
 Vdp9 dp9 0 pwl(0 0 20n 0 21n {vdd} 120n {vdd} 121n 0)

@@ -1,27 +1,20 @@
-bulrush-adc kickback: the comparator on the array's floating top plates, through the switches
-* The comparator's common-mode kick at the start of a decision flows into the top plates and,
-* through the array, into the bottom plates. P and N plates sit on different switches (ground
-* through NMOS, VREF through PMOS and the 50 ohm source), so an unequal return path turns the
-* common-mode kick into a differential one that the comparator reads before it decides. This
-* bench holds the array in a converter-like state and fires the comparator once on small
-* residues set on the floating top plates (.ic): state +1 (caps 9..5 at +1, P to ground, N to
-* VREF, the rest at VCM) and state -1 (caps 9..5 at -1), residues of +-0.3 mV,
-* each after a previous decision of the other sign. Prints kick_wrong (wrong decisions, of 4)
-* and kick_dm_mv (largest differential excursion of the top plates, from the clock edge to the
-* moment X and Y part by 0.3 V).
+bulrush-adc kickback: the comparator fires once on the array's floating top plates, through the switches
+* Four converter-like cases decide +-0.3 mV residues with caps 9..5 switched; the comparator's
+* common-mode kick returns through the P plates' and the N plates' switches, and any inequality of
+* those paths, the reference's source included, turns it differential before the comparator decides.
 .include cir/bulrush_array.sp
 .include cir/bulrush_dacsw.sp
 .include cir/bulrush_comparator.sp
+.param rsrc = 50 $ VREF and VCM source resistance; the kick_decisions row runs 0.5, 50 and 200 ohm
 Vdd vdd 0 {vdd}
 Vvref vref_s 0 {vref}
 Vvcm vcm_s 0 {vcm}
 Vhi hi 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 20n 1n 1n 40.67n 83.33n)
+Vclk clk 0 pulse(0 {vdd} 5n 1n 1n 40.67n 83.33n) $ one decision at 5 ns: before it every node holds its operating point
 
 .subckt kick_case TOPP TOPN OUTP OUTN CLK DA DB VREFS VCMS VDD
-* each case has its own 50 ohm VREF and VCM source impedance, as one converter has
-Rref VREFS VREF 50
-Rcm VCMS VCM 50
+Rref VREFS VREF {rsrc} $ each case has its own VREF and VCM source, as one converter has (four arrays on one source read four times the impedance)
+Rcm VCMS VCM {rsrc}
 xarr TOPP TOPN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
 + 0 bulrush_array
 xsw BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0
@@ -32,101 +25,68 @@ Con OUTN 0 5f
 Crdy RDY 0 5f
 .ends kick_case
 
-* state +1: DA = DP = 1; state -1: DB = DN = 1. Top plates set at VCM plus and minus half the
-* residue r = V(TOPP) - V(TOPN) (.ic); the latch starts on the opposite decision.
+* cases 1, 2: state +1 (DA = DP = 1: caps 9..5 P to ground, N to VREF); cases 3, 4: state -1
 x1 p1 n1 o1 q1 clk hi 0 vref_s vcm_s vdd kick_case
 x2 p2 n2 o2 q2 clk hi 0 vref_s vcm_s vdd kick_case
 x3 p3 n3 o3 q3 clk 0 hi vref_s vcm_s vdd kick_case
 x4 p4 n4 o4 q4 clk 0 hi vref_s vcm_s vdd kick_case
+* residue V(TOPP) - V(TOPN) = +0.3, -0.3, +0.3, -0.3 mV about VCM, each latch on the opposite decision
 .ic v(p1)={vcm+0.00015} v(n1)={vcm-0.00015} v(o1)=0 v(q1)={vdd}
 + v(p2)={vcm-0.00015} v(n2)={vcm+0.00015} v(o2)={vdd} v(q2)=0
 + v(p3)={vcm+0.00015} v(n3)={vcm-0.00015} v(o3)=0 v(q3)={vdd}
 + v(p4)={vcm-0.00015} v(n4)={vcm+0.00015} v(o4)={vdd} v(q4)=0
 
-* Numerics: the residues (+-0.3 mV on floating top plates) are of the size of the default
-* tolerances' error (reltol 1e-3 of 0.6 V, and a 1 ns step ceiling over 50 ns): on the drawn
-* array at ff_hot the default settings turned all four decisions over, and a bisected threshold
-* moved by 0.56 mV between the two settings (design note *Crossings of the comparator, switches
-* and kickback benches*). Hence reltol 1e-4 and a 20 ps step ceiling.
+* +-0.3 mV on floating plates is the size of the default tolerances' error: on the drawn array at
+* ff_hot they turned all four decisions over (design note *Crossings of the comparator, switches
+* and kickback benches*), hence reltol 1e-4 and a 20 ps step ceiling
 .options reltol=1e-4
-.tran 0.1n 50n 0 20p
+.tran 0.1n 26n 0 20p
 .control
 set num_threads=1
 save all
 run
+meas tran vdd_v find v(vdd) at=1n
+set rlist = ( 0.3 -0.3 0.3 -0.3 )
+set wlist = ( 1 0 1 0 )
 let wrong = 0
 let dmmax = 0
-meas tran vdd_v find v(vdd) at=1n
-* case 1: residue +0.30 mV, wanted 1
-let xs = v(x1.xcmp.xp) - v(x1.xcmp.xn)
-let ax = abs(xs)
-meas tran ts when ax=0.3 cross=1
-let dd = abs(v(p1) - v(n1) - (0.0003))
-meas tran dm max dd from=20e-9 to=$&ts
-if dm > dmmax
-  let dmmax = dm
+let damax = 0
+foreach k 1 2 3 4
+  let r = $rlist[$k]*1e-3
+  let want = $wlist[$k]
+  let xs = v(x{$k}.xcmp.xp) - v(x{$k}.xcmp.xn)
+  let ax = abs(xs)
+* the decision's moment: X and Y part by 0.3 V; the kick: the plates' differential excursion
+* before it, its peak (dm: a spike of tens of ps, which the 20 ps ceiling samples a little low) and
+* its mean (da: what the comparator integrates)
+  meas tran ts when ax=0.3 cross=1
+  let de = v(p$k) - v(n$k) - r
+  let dd = abs(de)
+  meas tran dm max dd from=5e-9 to=$&ts
+  meas tran da avg de from=5e-9 to=$&ts
+  if dm > dmmax
+    let dmmax = dm
+  end
+  if abs(da) > damax
+    let damax = abs(da)
+  end
+* read 20 ns after the clock: decided and latched at every corner
+  meas tran o find v(o$k) at=25e-9
+  let got = 0
+  if o > 0.5*vdd_v
+    let got = 1
+  end
+  let wrong = wrong + abs(got - want)
+  let rmv = r*1000
+  let dm_mv = dm*1000
+  let da_mv = da*1000
+  echo "case $k residue $&rmv mV: decision $&got (wanted $&want), kick peak $&dm_mv mV, mean $&da_mv mV"
 end
-meas tran o find v(o1) at=48e-9
-let got = 0
-if o > 0.5*vdd_v
-  let got = 1
-end
-let wrong = wrong + abs(got - 1)
-let dm_mv = dm*1000
-echo "case 1 residue +0.30 mV: decision $&got (wanted 1), kick $&dm_mv mV"
-* case 2: residue -0.30 mV, wanted 0
-let xs = v(x2.xcmp.xp) - v(x2.xcmp.xn)
-let ax = abs(xs)
-meas tran ts when ax=0.3 cross=1
-let dd = abs(v(p2) - v(n2) - (-0.0003))
-meas tran dm max dd from=20e-9 to=$&ts
-if dm > dmmax
-  let dmmax = dm
-end
-meas tran o find v(o2) at=48e-9
-let got = 0
-if o > 0.5*vdd_v
-  let got = 1
-end
-let wrong = wrong + abs(got - 0)
-let dm_mv = dm*1000
-echo "case 2 residue -0.30 mV: decision $&got (wanted 0), kick $&dm_mv mV"
-* case 3: residue +0.30 mV, wanted 1
-let xs = v(x3.xcmp.xp) - v(x3.xcmp.xn)
-let ax = abs(xs)
-meas tran ts when ax=0.3 cross=1
-let dd = abs(v(p3) - v(n3) - (0.0003))
-meas tran dm max dd from=20e-9 to=$&ts
-if dm > dmmax
-  let dmmax = dm
-end
-meas tran o find v(o3) at=48e-9
-let got = 0
-if o > 0.5*vdd_v
-  let got = 1
-end
-let wrong = wrong + abs(got - 1)
-let dm_mv = dm*1000
-echo "case 3 residue +0.30 mV: decision $&got (wanted 1), kick $&dm_mv mV"
-* case 4: residue -0.30 mV, wanted 0
-let xs = v(x4.xcmp.xp) - v(x4.xcmp.xn)
-let ax = abs(xs)
-meas tran ts when ax=0.3 cross=1
-let dd = abs(v(p4) - v(n4) - (-0.0003))
-meas tran dm max dd from=20e-9 to=$&ts
-if dm > dmmax
-  let dmmax = dm
-end
-meas tran o find v(o4) at=48e-9
-let got = 0
-if o > 0.5*vdd_v
-  let got = 1
-end
-let wrong = wrong + abs(got - 0)
-let dm_mv = dm*1000
-echo "case 4 residue -0.30 mV: decision $&got (wanted 0), kick $&dm_mv mV"
 let kick_dm_mv = dmmax*1000
+* kick_wrong: wrong decisions of the four
 echo "kick_wrong = $&wrong"
 echo "kick_dm_mv = $&kick_dm_mv"
+let kick_avg_mv = damax*1000
+echo "kick_avg_mv = $&kick_avg_mv"
 .endc
 .end

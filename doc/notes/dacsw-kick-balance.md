@@ -42,3 +42,6 @@ the same deck: two wrong, 9.9 mV at tt).
 
 **Run.** `signoff sim CONFIG dacsw --corner C -j 2` (figures t_settle_ns, e_conv_pj, i_pd_ua,
 overlap_ns) and the ideal-step scratch bench, at tt, ss_cold and ff_hot.
+
+**Later.** The shared resistor balanced the kick only near a 50 ohm reference source; it is
+replaced by 5 pF of VREF decoupling inside the cell (design note *Reference source impedance*).
