@@ -1,22 +1,6 @@
 bulrush_comparator block bench: decision time, RDY completion and lag, energy, idle current
-* One transient of eleven decisions at the 12 MHz decision clock, then CLK held low for 2.5 us.
-* Cycle k (k = 1..11), the input and the sign it carries:
-*   k    1    2     3     4     5     6    7    8    9   10   11
-*   vd  +50 +0.59 -0.59 -0.59 +0.59 +0.1 -0.1 -0.1 +0.1 -50  +50   (mV, V(INP)-V(INN))
-*   sign 1    1     0     0     1     1    0    0    1    0    1
-* so every small input (0.25 LSB = 0.59 mV and 0.1 mV, each sign) follows a decision of 1 and of 0
-* (at 0.1 mV only where the cell decides by the sign).
-* Judged each cycle (rdy_wrong counts the faults):
-*   - the decision the cycle ends with, D = OUTP/OUTN just before reset: complementary, and equal
-*     to the sign for |vd| >= 0.59 mV; 0.1 mV may go either way in this bench (at tt both -0.1 mV
-*     cases decide 1), so the sign is not judged there (dec_01_against_sign counts those cases);
-*   - RDY rises once, OUTP/OUTN at its VDD/2 crossing already show D, and it stays high;
-*   - OUTP/OUTN as evaluation starts hold the previous cycle's D (what the cell decided, not the
-*     sign), and where D repeats the previous one neither output crosses VDD/2 (out_glitch);
-*   - RDY falls after CLK falls.
-* Inputs: ideal sources behind 1 kohm into 5 pF a side (the array's top plate), so kickback is
-* seen and settles (tau 5 ns) before the next edge; the input steps 2 ns after CLK falls.
-* Outputs loaded with 5 fF each (logic bridges).
+* Eleven decisions at the 12 MHz decision clock, each judged against the decision it ends with,
+* then CLK held low for 2.5 us (idle current).
 
 .include cir/bulrush_comparator.sp
 
@@ -31,7 +15,9 @@ VSS  vss 0 0
 VCKI cki 0 PULSE(0 1 {t0} 1n 1n {tper/2-1n} {tper})
 BCLK clk 0 V = {vdd} * v(cki) * (time < t0 + 10.5*tper + 2n ? 1 : 0)
 
-* differential input vd(t) in volts, stepping 2 ns after each CLK fall
+* differential input vd(t) in volts, stepping 2 ns after each CLK fall. Cycle k = 1..11:
+*   vd  +50 +0.59 -0.59 -0.59 +0.59 +0.1 -0.1 -0.1 +0.1 -50 +50 mV, sign 1 1 0 0 1 1 0 0 1 0 1,
+* so every small input (0.25 LSB = 0.59 mV and 0.1 mV, each sign) follows a decision of 1 and of 0
 VVD vd 0 PWL(
 + 0 50m
 + {t0+0*tper+tper/2+2n} 50m     {t0+0*tper+tper/2+3n} 0.59m
@@ -46,13 +32,13 @@ VVD vd 0 PWL(
 + {t0+9*tper+tper/2+2n} -50m    {t0+9*tper+tper/2+3n} 50m )
 BIP ip 0 V = {vcm} + 0.5*v(vd)
 BIN in 0 V = {vcm} - 0.5*v(vd)
-RIP ip inp 1k
+RIP ip inp 1k $ behind 1 kohm into 5 pF a side (the array's top plate): the kick is seen and settles (tau 5 ns) before the next edge
 RIN in inn 1k
 CIP inp 0 5p
 CIN inn 0 5p
 
 XDUT inp inn clk outp outn rdy vdd vss bulrush_comparator
-CLP outp 0 5f
+CLP outp 0 5f $ logic bridges
 CLN outn 0 5f
 CLR rdy 0 5f
 

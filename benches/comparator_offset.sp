@@ -1,8 +1,6 @@
 bulrush_comparator offset: bisection of the differential input to the decision threshold
-* Each step is one short transient with a single decision (CLK rises at 50 ns) at a DC input
-* V(INP)-V(INN) = vos about VCM, from ideal sources. The threshold is found to 2.4 uV in 14 steps
-* over +-20 mV; under mismatch samples, each sample keeps its draw across the steps.
-* Prints offset_mv (the input that splits the decisions) and the decision time at it.
+* One decision per step (CLK rises at 50 ns, read at 88 ns) at a DC input vos about VCM from
+* ideal sources; under mismatch each sample keeps its draw across the steps. Prints offset_mv.
 
 .include cir/bulrush_comparator.sp
 
@@ -21,15 +19,18 @@ CLR rdy 0 5f
 
 .control
 set num_threads=1
-save v(vdd) v(outp) v(rdy)
-let lo = -0.02
-let hi = 0.02
+save v(vdd) v(outp)
+* +-24 mV (six sigma of the plan's 3 mV) in 10 steps to 47 uV: the threshold moves by up to
+* 0.12 mV between these tolerances and reltol 1e-4 with a 20 ps ceiling, so finer steps buy nothing
+let lo = -0.024
+let hi = 0.024
 let it = 0
 let nok = 0
-while it lt 14
+while it lt 10
   let mid = (lo + hi)/2
   alterparam vos = $&mid
   reset
+  * step at most 50 ps: at 0.1 ns the threshold moved by 1 to 2 mV
   tran 20p 90n 0 50p
   let vddm = -1
   let od = -100
@@ -46,14 +47,14 @@ while it lt 14
   let it = it + 1
   destroy all
 end
-let offset_mv = (lo + hi)/2*1e3
-let in_range = 1
-if abs(offset_mv) gt 19.9
-  let in_range = 0
+let offset = (lo + hi)/2*1e3
+echo offset_steps = $&nok
+* a threshold at the end of the range is not measured: no offset_mv, so the run fails
+if abs(offset) lt 23.9
+  if nok = 10
+    let offset_mv = offset
+    echo offset_mv = $&offset_mv
+  end
 end
-let steps_ok = nok
-echo offset_mv = $&offset_mv
-echo offset_in_range = $&in_range
-echo offset_steps = $&steps_ok
 .endc
 .end

@@ -1,48 +1,20 @@
-* bulrush_comparator: PMOS-input StrongARM latch with NMOS reset, skewed completion detect,
-* NOR SR output latch and a delayed completion flag RDY.
-*
-* Ports  INP INN : differential input (the array's top plates), common mode about VCM = 0.6 V
-*        CLK     : 1 = evaluate, 0 = reset; 0/VDD logic level; drives one inverter's gates only
-*        OUTP    : 1 when V(INP) > V(INN) at the last decision; OUTN is its complement. Both hold
-*                  through reset (and a CLK held low) and change only on the next decision.
-*        RDY     : 0 in reset; rises a fixed lag (>= 1 ns) after OUTP/OUTN hold the new decision
-*        VDD VSS
-*
-* Nodes  CKB      inverted, buffered clock (1 = reset): tail gate and the four reset gates
-*        S        tail node; DP DN: input-pair drains; XP XN: regenerating nodes, both at VSS in
-*                 reset; XP wins (goes to VDD) when V(INP) > V(INN): the INN device then carries
-*                 more current and DP, XP charge faster
-*        XPB XNB  high-threshold inverters: a node counts as high only well above VDD/2
-*        SP SN    SP = NOR(XPB, XN) = XP high and XN low; SN = NOR(XNB, XP). The NOR's XN/XP input
-*                 has a low threshold, so the losing node must be well below VDD/2: SP and SN are
-*                 never high together, and the common rise of XP and XN at the start of evaluation
-*                 (NMOS reset: both start at VSS) sets neither the latch nor RDY.
-*        ZB       AOI22 = not(SP.OUTP + SN.OUTN): falls only once the latch holds the decision
-*                 that SP/SN report, whatever the previous one was; D1 D2: delay-chain nodes
-* No static path: in reset XP XN DP DN sit at VSS with the tail off, and every gate is CMOS, so
-* with CLK low the cell draws leakage only.
-* Input pair size: the pair's channel forms as the tail turns on and pulls about 35 fC a side
-* through the gates; that common-mode kick leaves the top plates through the array and the
-* bottom-plate switches, and any inequality of the two sides' return paths makes it
-* differential during integration. W*L = 10 um2 (first cut, 4.2 mV offset sigma) gave 0.6 to
-* 1.5 LSB of linearity error in mismatch samples; 5 um2 halves the kick (linearity bench at tt
-* with five samples: 0.41, and 0.60 to 0.81 LSB) for about 5.4 mV of untrimmed offset, which the
-* converter's figures do not carry (zero-input code, test-mode difference).
-* 47 devices.
+* bulrush_comparator: PMOS-input StrongARM latch with NMOS reset, skewed completion detect, NOR SR
+* output latch and a delayed completion flag RDY (SP.OUTP + SN.OUTN, then a lag).
+* OUTP = 1 when V(INP) > V(INN); OUTP, OUTN hold through reset. 47 devices.
 .subckt bulrush_comparator INP INN CLK OUTP OUTN RDY VDD VSS
 
 * --- CLOCK BUFFER (CLK sees these two gates only)
-XMCKP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail + 4 reset gates (~15 fF) with a sub-100 ps edge
+XMCKP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail + 4 reset gates (~15 fF) with a sub-100 ps edge; CKB = 1 is reset
 XMCKN CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls CKB low: tail on, resets off
 
 * --- STRONGARM CORE
-XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail: small drop keeps the pair's Vsg at ss_cold; regular Vt, off in reset
-XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ input pair: lvt for Vsg ~1 V at 1.62 V (a regular pfet stays off at ss_cold); W*L = 5 um2: its channel charge is the kick that the array returns (see header), offset sigma 5.4 mV over ten samples at tt
-XM2  DN INP S   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to XM1
-XM3  XP XN  DP  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled PMOS: regeneration gm, short L for speed
-XM4  XN XP  DN  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM3
-XM5  XP XN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross-coupled NMOS: on near Vtn, ends the integration phase
-XM6  XN XP  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM5
+XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, regular Vt, off in reset: no static path (XP XN DP DN at VSS, every gate CMOS). It sets the pair's current; 14/0.15 (with a 36/0.5 pair) kicked harder while the latch decided and turned a +0.3 mV residue over on the kickback bench
+XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair, lvt: Vsg ~1 V at 1.62 V leaves a regular pfet off at ss_cold. 10 um2: 3.7 mV of the 3.9 mV offset sigma at tt; its channel charge is the kick that the array returns and its gate loads the top plates (gain error 5.86 % at ff_hot against 6 %), so it is no larger
+XM2  DN INP S   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to XM1; XP wins (to VDD) when V(INP) > V(INN): XM1 then carries more current
+XM3  XP XN  DP  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cross-coupled PMOS, lvt: 0.11 mV of offset per mV of Vt shift, 1.0 mV of the sigma; the regular 2/0.15 pair took 0.38 mV/mV and 5.8 mV, and a longer regular one more (4/0.3: 0.95 mV/mV, 8.9 ns at ss_cold)
+XM4  XN XP  DN  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3
+XM5  XP XN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS: on near Vtn, ends the integration phase; 2/0.3 holds its share of the offset to 1.0 mV
+XM6  XN XP  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM5
 XMR1 XP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets XP to VSS in well under 1 ns; small, little C on XP
 XMR2 XN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMR1
 XMR3 DP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets DP: the reset state does not depend on the decision (no memory, kickback returned)
@@ -54,7 +26,8 @@ XMIPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1
 XMINP XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMIPP
 XMINN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMIPN
 
-* --- DECISION GATES SP = NOR(XPB, XN), SN = NOR(XNB, XP): weak series PMOS, strong NMOS on the loser's input
+* --- DECISION GATES SP = NOR(XPB, XN), SN = NOR(XNB, XP): weak series PMOS, strong NMOS on the loser's input,
+*     so SP and SN are never high together and the common rise of XP and XN as evaluation starts sets neither
 XMSP1 SPA XPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up, detector side
 XMSP2 SP  XN  SPA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pull-up, loser side
 XMSN1 SP  XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears SP while XP is not high
@@ -74,7 +47,7 @@ XMLP4 OUTP OUTN LPA VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 XMLN3 OUTP SN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMLN1
 XMLN4 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched to XMLN2
 
-* --- COMPLETION: ZB = AOI22(SP, OUTP; SN, OUTN)
+* --- COMPLETION: ZB = AOI22(SP, OUTP; SN, OUTN) falls only once the latch holds the decision that SP/SN report
 XMAP1 ZA SP   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ (SP | OUTP) ...
 XMAP2 ZA OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $
 XMAP3 ZB SN   ZA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ ... in series with (SN | OUTN)

@@ -43,6 +43,7 @@ from scipy.integrate import trapezoid  # noqa: E402
 
 import bulrush_model as bm  # noqa: E402
 from benchio import BenchError, check_conversions, read_params, read_table  # noqa: E402
+import power_post  # noqa: E402
 
 TCLK = 1.0 / 12e6
 FS = 1e6
@@ -171,7 +172,7 @@ def echoed(text, key, ncols, run, rows=None):
 
 # ------------------------------------------------------------------ the power transient
 def power_deck(root, header, netlist, top):
-    """benches/power.sp with its cell includes replaced, saving only what the energy needs."""
+    """benches/power.sp with its cell includes replaced by the corner's header and netlist."""
     path = os.path.join(root, "benches", "power.sp")
     lines = read_text(path).split("\n")
     cells = [i for i, s in enumerate(lines) if re.match(r"^\.include cir/bulrush_(bootstrap|array|dacsw|comparator)\.sp\s*$", s)]
@@ -192,13 +193,8 @@ def power_deck(root, header, netlist, top):
             j += 1
         return i, j
 
-    i, j = statement(r"^save ")
-    lines[i:j] = ["save v(vcode) v(EOC) v(VDDA) v(vref_s) v(vcm_s) i(Vdda) i(Vvref) i(Vvcm)"]
-    i, _ = statement(r"^linearize ")
-    _, j = statement(r"^wrdata power_plates")
-    if lines[i - 1].startswith("*"):
-        i -= 1
-    lines[i:j] = []
+    statement(r"^save ")
+    statement(r"^wrdata power_plates")   # the P plates, for the early-reset order (reset_lead_ns)
     return "\n".join(lines)
 
 
@@ -222,7 +218,11 @@ def power_result(work):
         raise BenchFail("power run: %s" % e)
     if [int(r[0]) for r in rows] != [1, 2, 3]:
         raise BenchFail("power run: energy table must list sources 1, 2, 3")
-    return rows[1][1] * 1e-12 / N_POWER_CONV, codes[1:]
+    try:
+        leads = power_post.reset_leads(codes, read_table(os.path.join(work, "power_plates.txt"), 11))
+    except BenchError as e:
+        raise BenchFail("power run: %s" % e)
+    return rows[1][1] * 1e-12 / N_POWER_CONV, codes[1:], leads
 
 
 # ------------------------------------------------------------------ block runs
@@ -562,7 +562,7 @@ def main():
         power[0].wait()
         raise
     runner.finish("power", *power)
-    e_tr, codes = power_result(work)
+    e_tr, codes, leads = power_result(work)
 
     # ---- energy: the same codes as the transistors, the sequencer's EMCS
     schur = array.schur()
@@ -699,6 +699,9 @@ def main():
     p("fs_model_v", fs_nom * vref, "%.4f", "model's full scale +-VREF/(1+g), nominal array")
     p("fs_tr_v", vref / (1 + gain_tr), "%.4f", "transistors' full scale +-VREF/(1+g) from gain_tr_pct")
     p("e_vref_tr_pj", e_tr * 1e12, "%.4f", "power transient %s, conversions 1..8" % at)
+    p("reset_events", len(leads), "%d", "power transient %s: early resets in conversions 1..8" % at)
+    p("reset_lead_ns", min(leads), "%.2f", "the same: least time from a reset plate at VCM to the next plate "
+      "leaving it (benches/power_post.py's reset_leads); the row early_reset_order")
     p("e_vref_tr_cu", e_tr / cuv, "%.1f", "the same in Cu*VREF^2 (Cu = unit_c at this corner)")
     p("e_vref_model_pj", e_model * 1e12, "%.4f", "model, EMCS reset first, same codes")
     p("e_vref_model_cu", e_model / cuv, "%.1f", "the same in Cu*VREF^2")

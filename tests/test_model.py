@@ -282,7 +282,7 @@ class BenchInputs(unittest.TestCase):
         self.assertIn(".include /h.spice", text)
         self.assertIn(".include /w/bulrush_adc.sp", text)
         self.assertNotIn("cir/bulrush_", text)
-        self.assertNotIn("wrdata power_plates", text)
+        self.assertIn("wrdata power_plates", text)      # the early-reset order is read from it
         self.assertIn("echo \"2 $&e_ref_pj\" >> power_energy.txt", text)
 
     def test_bench_without_environment_fails(self):

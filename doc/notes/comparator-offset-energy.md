@@ -21,3 +21,7 @@ the power reserve and the offset budget.
 
 **Run.** `signoff sim build/dev/cmp.toml comparator_offset --corner tt --samples 10` (offset_mv);
 `signoff sim build/dev/cmp.toml comparator --corner tt` (e_dec_pj).
+
+**Later.** The 30-sample row and its three attempts: design note *Comparator: offset sigma from
+30 samples, three attempts at the plan's 3 mV*. The cross-coupled PMOS, not only the pair, carried
+half of the offset variance, and the pair's gate capacitance, not the power reserve, now bounds it.
