@@ -1,8 +1,9 @@
 Design review findings and where each is covered
 ================================================
 
-The plan's design review (*bulrush-adc: design review of the architecture*, findings R1 to R8)
-and the second review of the plan (cases C1 to C3) are kept here, one row each: the failing case,
+The plan's design review (*bulrush-adc: design review of the architecture*, findings R1 to R8),
+the second review of the plan (cases C1 to C3), the review of the built converter (D1 to D8) and
+the review of the plan beyond the specification (E1 and E4 so far) are kept here, one row each: the failing case,
 its severity, the fix, and the test or run that covers it. "Pending" names a part that is not
 built yet; it stands on the list ``signoff/pending`` until it is.
 
@@ -123,7 +124,8 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        few mV that follows the DAC state; decisions on 1 to 5 mV residues came out wrong.
      - serious
      - The switch cell's ground path is the twin of its VREF path (on-resistance per cap, and a
-       shared 50 ohm return resistor for the 50 ohm of the VREF source).
+       shared 50 ohm return resistor for the 50 ohm of the VREF source; since finding D1 the
+       resistor is replaced by 5 pF of VREF decoupling inside the cell).
      - kickback bench at every corner (row kick_decisions, kick_wrong = 0), at reltol 1e-4
        and 20 ps steps since the drawn array (the default tolerances turned all four
        decisions at ff_hot); the crossings of the switches (design note *Crossings of the
@@ -146,8 +148,9 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        moved the test-mode bench's 767 -> 768 searches off their +-16 LSB window with the
        comparator's offset (185 fF and 4.1 to 5.8 % on the array as committed).
      - minor
-     - The tester searches +-32 LSB about VREF/2. The gain error itself costs no row
-       (linearity is judged against an endpoint fit).
+     - The tester searched +-32 LSB about VREF/2; since finding E4 it places each window from
+       two coarse conversions, whose codes give the converter's own LSB, so the gain error
+       does not move the windows. The gain error is bounded by its own row since finding D3.
      - testmode bench at every corner and its five samples; design notes *Test-mode bench:
        searches that ran off their window on the extracted array* and *The drawn capacitor
        array*.
@@ -159,3 +162,104 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        first.
      - logic bench (read-back at every shift of every loaded state; the sequencer before the
        fix failed it).
+   * - D1
+     - Review of the built converter: the switch cell's 50 ohm ground-return resistor was the
+       twin of the bench's VREF source, so the kick balance was tuned at the bench's impedance;
+       with VREF from 0.5 ohm a kick step on the schematic array left 2.9 mV (1.24 LSB) of
+       differential error in its first nanosecond.
+     - serious (block bench), small (converter)
+     - The balance held at 0.5 and 200 ohm but without margin (a bisected threshold at ff_hot sat
+       on the bench's 0.3 mV case at 0.5 ohm). The ground-return resistor is gone and VREF is
+       decoupled inside the switch cell by 5 pF of MiM, so each side's kick return ends on one
+       switch whatever the source: the thresholds at ff_hot are +0.070 and +0.164 mV at 0.5 and
+       200 ohm alike.
+     - kickback bench at every corner with VREF and VCM from 0.5, 50 and 200 ohm (row
+       kick_decisions at each); ``make impedance``: the linearity bench at tt and ff_hot from
+       0.5 and 200 ohm (design note *Reference source impedance*).
+   * - D2
+     - The whole-converter benches ran at ``.tran 1n`` with no options (reltol 1e-3, a 1 ns
+       step ceiling), numerics shown to move a bisected kick threshold by 0.56 mV.
+     - serious
+     - Measured before tightening: ``make converge`` runs linearity, wake and power at reltol
+       1e-4 with a 0.1 ns ceiling and testmode at reltol 1e-4, beside CI's settings, at the
+       three corners. Every code and figure of linearity, wake and testmode at the three corners and of power at
+       tt and ss_cold agreed; power at ff_hot changed one code (594 to 593) of an input lying
+       about 0.04 LSB from its code edge there, no figure moving by 0.1 LSB. CI's settings are
+       kept: tightening that deck (it runs inside the model bench at every corner and in the
+       model's planted fault) would add about 57 CPU minutes, past the 180-minute ceiling.
+       The test-mode search stays at 1/16 LSB, its thresholds equal to the word.
+     - ``make converge`` (design note *Convergence of the whole-converter benches*, generated
+       with the run it names); rerun whenever a drawn block enters the converter benches.
+   * - D3
+     - The stated full scale of +-1.2 V was wrong (gain error +4.1 to +5.8 %: inputs beyond
+       about 0.95 of +-VREF read 0 or 1023), and the model, with no top-plate load besides the
+       units, could not see it.
+     - serious
+     - Gain error measured on transistors at every corner and bounded; the datasheet states
+       the full scale, +-VREF/(1+g), at each corner. The model takes the comparator's input and
+       the open switch's output from block runs (full scale within 0.07 % of the
+       transistors').
+     - rows gain_error (linearity bench, at most 6 % at every corner) and
+       model_gain_agreement (the model's gain against the transistors' on the power run's
+       codes, at most 0.5 %); design note *Model: full scale and the top plates' load*.
+   * - D4
+     - The comparator's offset sigma disagreed with itself: 2.5 / 4.0 / 2.2 mV from six
+       instances, 5.4 mV from ten samples, test-mode samples 6 to 8 mV off.
+     - moderate
+     - 30 fixed-seed samples of the cell (5.83 mV before); the offset traced pair by pair
+       (the 2/0.15 cross-coupled PMOS gave 5.8 mV of it); cross-coupled PMOS lvt 8/0.35, NMOS
+       2/0.3, input pair lvt 20/0.5: 3.95 mV, the one figure in every document. 3 mV needs a
+       pair whose gate load puts the gain error at ff_hot over its 6 % row (attempt 2: 2.77
+       mV, 6.30 %): the row stays pending with three recorded attempts.
+     - row cmp_offset_sigma (comparator_offset bench, 30 fixed-seed samples at tt, sigma at
+       most 3 mV); the model bench's 30 instances a corner.
+   * - D5
+     - The direct test of the test mode (cap 9 alone against 767 -> 768) gated nothing: only
+       the tester's +-32 LSB window could fail it.
+     - moderate
+     - A row on it; a test-frame search that ends on its window's edge prints the edge as a
+       lower bound that fails the row, not a voided run.
+     - rows cap9_err (every corner) and cap9_err_mismatch (five samples at tt); the tester's
+       smoke bench with cap 9 three units heavy (tests/logic_smoke, tester_tb_edge).
+   * - D6
+     - The comparator noise estimate started at the external clock and left out the reset
+       switches' kT/C; its checks (against a hand estimate, 4kTR) were printed or shorted, so
+       a failed ``.noise`` would have fed the sndr row silently.
+     - moderate
+     - Window from the tail's turn-on, the pair's gain over the window from the transient,
+       the regenerating nodes' reset kT/C added; the model bench fails outside 0.8 to 1.5 of
+       the hand estimate and on a failed 4kTR check of a resistor divider. The estimate fell
+       (489 to 457 uV at tt): the old window understated the pair's gain.
+     - model bench at every corner (row sndr); design note *Model: comparator noise*; the
+       datasheet's statement of what the estimate counts.
+   * - D7
+     - The reference-energy note gave the schematic array's figures; a test's docstring
+       attributed 148.8 and 170.2 Cu·VREF² to the method paper.
+     - minor
+     - Note rewritten from the extracted array's run; the docstring cites what the paper
+       states (12.5 %, 18.4 %, about 10 %) and says the two averages are computed here.
+     - design note *Reference energy*; tests/test_model.py.
+   * - D8
+     - The bootstrap stress rows stay at 1.990 V at ff_hot against 1.98 V after three
+       recorded attempts.
+     - minor
+     - The rows carry ``out_of_reach`` with the three attempts; they stay printed and on
+       ``signoff/pending``.
+     - bootstrap bench at every corner (rows boot_vgs, boot_vgd, boot_vds); design note
+       *bootstrap: device stress at ff_hot, the bottom plate and the edges*.
+   * - E1
+     - Review of the plan beyond the specification: with the top-plate load in the model, a
+       tone at -0.5 dBFS of +-VREF plus the worst offset clipped (57.1 dB at 5.8 % gain).
+     - serious
+     - The model plays each draw's tone 0.5 dB below that draw's own full scale and prints the
+       least clipping margin; the gain-error row is 6 %.
+     - model bench (clip_margin_lsb, 22 LSB or more at every corner); row gain_error.
+   * - E4
+     - The CPU budget did not add up: impedance checks and tighter numerics would have added
+       about 64 CPU minutes to 168, against 130.
+     - serious
+     - The test-mode tester places each search window by a coarse first step (255 clocks a
+       run, was 408); the kickback bench alone checks the source range in CI; the whole
+       converter's impedance runs and the convergence record are make targets.
+     - ``.ci/run`` prints make test's wall and user CPU time; design note *CI's CPU time by
+       bench*. Clean-clone CI run named in the README.

@@ -146,7 +146,10 @@ of three.
 
 ## Conventions
 Offset binary, D9 first (the first decision); 0 V differential lies on the 511/512 transition;
-x = Vin/VREF gives the ideal code floor(512(x+1)). Full scale +-VREF = +-1.2 V, LSB 2.34 mV.
+x = Vin/VREF gives the ideal code floor(512(x+1)), LSB 2.34 mV. The converter's gain error g
+(+4.8 to +5.9 %, the top plates' own load besides the units) makes the full scale +-VREF/(1+g),
+about +-1.13 to +-1.15 V by corner (datasheet, *Full scale and gain error*): an input beyond it
+reads 0 or 1023. VREF and VCM may come from any source of 0.5 to 200 ohm (the range that was run).
 A conversion is 12 clocks of 12 MHz: two to track, ten decisions. PD (sampled on rising edges)
 stops conversions and leaves every node on a defined level with no static path; the first rising
 edge that sees PD low starts tracking.

@@ -26,15 +26,16 @@ simulations that the same run made at the same corner (bench `model`).
  CLK 12 MHz, RST_N, PD, TM, SEN, SDI ----------------------------------------------> SMP, CMP_CLK, D9..D0, EOC, SDO
 ```
 
-The 100 ohm and 50 ohm resistors are the bench's stated source impedances, not part of the IP.
+The 100 ohm and 50 ohm resistors are the bench's stated source impedances, not part of the IP;
+the switch cell decouples VREF with 5 pF of MiM inside the IP.
 
 ## Pins (subcircuit `bulrush_adc`, `cir/bulrush_adc.sp`)
 
 | Pin | Dir | Description |
 |---|---|---|
-| VINP, VINN | in | differential input, each 0 to VREF about VCM; full scale +-VREF = +-1.2 V; sampled on the top plates |
-| VREF | in | reference, 1.2 V (from a source of 50 ohm or less) |
-| VCM | in | common mode, 0.6 V (50 ohm or less); also the input common mode |
+| VINP, VINN | in | differential input, each 0 to VREF about VCM; full scale +-VREF/(1+g), g the gain error (section *Full scale and gain error*); sampled on the top plates |
+| VREF | in | reference, 1.2 V, from a source of 0.5 to 200 ohm (section *Reference source impedance*) |
+| VCM | in | common mode, 0.6 V, from 0.5 to 200 ohm; also the input common mode |
 | VDDA, VSSA | supply | 1.62 to 1.98 V, ground; every analog charge comes from VDDA, VREF and VCM |
 | CLK | in | conversion clock, 12 MHz, 50 % duty; 12 clocks a conversion (1 MS/s) |
 | RST_N | in | asynchronous reset, active low |
