@@ -402,7 +402,9 @@ def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
         raise BenchFail("cmp run: integration phase %.3g ns from the tail's turn-on %.3g ns after CLK, RDY %.3g ns,"
                         " decision %.3g V (0.5 mV input)" % (t_int_ns, t_lag_ns, t_dec_ns, dec))
     gm_win = gm_win_us * 1e-6
-    if gain_x < 1 or gm_win <= 0:
+    # a gain under 0.5 means the window's end was misread; at ff_hot the lvt latch PMOS end the
+    # window early and the gain is about 0.9, so the reset kT/C is referred up, not down
+    if gain_x < 0.5 or gm_win <= 0:
         raise BenchFail("cmp run: gain to the regenerating nodes %.3g at the end of integration, the pair's mean gm"
                         " %.3g uS" % (gain_x, gm_win_us))
     c_x, c_x_diff = node_cap(runner, netlist_text)
