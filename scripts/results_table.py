@@ -18,6 +18,7 @@ array's layout key in signoff/bulrush.toml) with the other cells as schematic tr
 comparator, bootstrap and switch benches hold one cell with bench-side loads; the array's own
 row is on its extraction alone.
 """
+import csv
 import json
 import os
 import re
@@ -61,13 +62,12 @@ def corner_values(report_path):
     """{row: {where: value}} from spec/values.csv beside report.json."""
     path = os.path.join(os.path.dirname(report_path), "spec", "values.csv")
     out = {}
-    with open(path) as f:
-        head = f.readline().strip().split(",")
-        if head[:3] != ["row", "where", "value"]:
-            sys.exit("results_table: %s: unexpected header %s" % (path, head))
-        for line in f:
-            row, where, value = line.strip().split(",")[:3]
-            out.setdefault(row, {})[where] = float(value)
+    with open(path, newline="") as f:
+        rows = list(csv.reader(f))       # a "where" may hold a comma ("tt, sigma of 30 samples")
+    if rows[0][:3] != ["row", "where", "value"]:
+        sys.exit("results_table: %s: unexpected header %s" % (path, rows[0]))
+    for row, where, value in (r[:3] for r in rows[1:]):
+        out.setdefault(row, {})[where] = float(value)
     return out
 
 

@@ -72,17 +72,17 @@ error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.
 
 | Row | Limit | Figure | Corners | From | Status |
 |---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | 0.581 LSB (at most 1) at tt sample 5; 5 values from 0.419 to 0.581 | tt + 5 mismatch samples | transistors, extracted array | met |
-| dc_linearity | <= 2 LSB | 0.883 LSB (at most 2) at ff_hot; 3 values from 0.408 to 0.883 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| dc_linearity_tt | <= 1 LSB | 0.81 LSB (at most 1) at tt sample 3; 5 values from 0.495 to 0.81 | tt + 5 mismatch samples | transistors, extracted array | met |
+| dc_linearity | <= 2 LSB | 0.592 LSB (at most 2) at ss_cold; 3 values from 0.405 to 0.592 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | first_conversion | <= 2 LSB | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| analog_power | <= 20 uW | 10.182 uW (at most 20) at tt | tt | transistors, extracted array | met |
-| powerdown_current | <= 2 uA | 0.2629 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2629 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| analog_power | <= 20 uW | 12.381 uW (at most 20) at tt | tt | transistors, extracted array | met |
+| powerdown_current | <= 2 uA | 0.2685 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2685 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | testmode_carry | <= 1 LSB | 0 LSB (at most 1) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| testmode_carry_mismatch | <= 1 LSB | 0.125 LSB (at most 1) at tt sample 2; 5 values from 0 to 0.125 | tt + 5 mismatch samples | transistors, extracted array | met |
-| energy_agreement | <= 15 % | 0.88 % (at most 15) at ff_hot; 3 values from 0.5 to 0.88 | tt, ss_cold, ff_hot | model, extracted array | met |
-| sndr | >= 55 dB | 59.31 dB (at least 55) at tt; 3 values from 59.31 to 60.07 | tt, ss_cold, ff_hot | model, extracted array | met |
+| testmode_carry_mismatch | <= 1 LSB | 0.062 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.062 | tt + 5 mismatch samples | transistors, extracted array | met |
+| energy_agreement | <= 15 % | 1 % (at most 15) at ff_hot; 3 values from 0.29 to 1 | tt, ss_cold, ff_hot | model, extracted array | met |
+| sndr | >= 55 dB | 56.34 dB (at least 55) at ff_hot; 3 values from 56.34 to 60.35 | tt, ss_cold, ff_hot | model, extracted array | met |
 | inl_yield | <= 1 LSB | 0.26 LSB (at most 1) at ss_cold; 3 values from 0.253 to 0.26 | tt, ss_cold, ff_hot | model, extracted array | met |
-| emcs_saving | >= 8 % (stretch) | 9.47 % (at least 8) at ff_hot; 3 values from 9.47 to 10.11 | tt, ss_cold, ff_hot | model, extracted array | met |
+| emcs_saving | >= 8 % (stretch) | 9.44 % (at least 8) at ff_hot; 3 values from 9.44 to 10.08 | tt, ss_cold, ff_hot | model, extracted array | met |
 | logic_bench | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
 | logic_reset | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
 | flow_routed | <= 0  | 0 (at most 0) at tt | tt | sequencer, routed (stock flow) | met |
@@ -91,36 +91,40 @@ error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.
 | flow_hold_ss | >= 0 ns | 0.8483 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
 | flow_setup_ff | >= 0 ns | 0.7943 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
 | flow_hold_ff | >= 0 ns | 0.229 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
-| early_reset_order (project) | >= 5 ns | 21 ns (at least 5) at ss_cold; 3 values from 21 to 36 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| kick_decisions (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| gain_error (project) | <= 6 % | 5.863 % (at most 6) at ff_hot; 3 values from 4.126 to 5.863 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| model_gain_agreement (project) | <= 0.5 % | 0.02 % (at most 0.5) at ff_hot; 3 values from 0 to 0.02 | tt, ss_cold, ff_hot | model, extracted array | met |
+| cap9_err (project) | <= 1 LSB | 0.063 LSB (at most 1) at tt; 3 values from 0 to 0.063 | tt, ss_cold, ff_hot | transistors, extracted array | met |
+| cap9_err_mismatch (project) | <= 1 LSB | 0.063 LSB (at most 1) at tt sample 4; 5 values from 0 to 0.063 | tt + 5 mismatch samples | transistors, extracted array | met |
+| early_reset_order (project) | >= 5 ns | 21 ns (at least 5) at ss_cold; 3 values from 21 to 36 | tt, ss_cold, ff_hot | model, extracted array | met |
+| kick_decisions (project) | <= 0  | 0 (at most 0) at tt rsrc=0.5; 9 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
 | cmp_rdy_completion (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| cmp_rdy_lag (project) | >= 1 ns | 1.2337 ns (at least 1) at ff_hot; 3 values from 1.2337 to 2.4695 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| cmp_decision_time (project) | <= 5 ns | 4.6168 ns (at most 5) at ss_cold; 3 values from 1.9641 to 4.6168 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| cmp_rdy_lag (project) | >= 1 ns | 1.2351 ns (at least 1) at ff_hot; 3 values from 1.2351 to 2.4703 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| cmp_decision_time (project) | <= 5 ns | 4.2096 ns (at most 5) at ss_cold; 3 values from 2.1496 to 4.2096 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | boot_ron (project) | <= 500 ohm | 298.764 ohm (at most 500) at ss_cold; 3 values from 234.39 to 298.76 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | boot_vgs (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
 | boot_vgd (project) | <= 1.98 V | 1.98978 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
 | boot_vds (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
 | boot_droop (project) | <= 0.1 LSB | 0.0139744 LSB (at most 0.1) at ff_hot; 3 values from 0.0001282 to 0.013974 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| dac_settling (project) | <= 35 ns | 10.075 ns (at most 35) at ss_cold; 3 values from 7.9724 to 10.075 | tt, ss_cold, ff_hot | transistors (block bench) | met |
+| dac_settling (project) | <= 35 ns | 9.975 ns (at most 35) at ss_cold; 3 values from 7.9193 to 9.975 | tt, ss_cold, ff_hot | transistors (block bench) | met |
 | dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| array_weight_err (project) | <= 0.1 LSB | 0.033 LSB (at most 0.1) at ff_hot; 3 values from 0.0229 to 0.033 | tt, ss_cold, ff_hot | extracted array alone | met |
+| cmp_offset_sigma (project) | <= 3 mV | 3.949655 mV (at most 3) at tt, sigma of 30 samples | tt + 30 mismatch samples | transistors (block bench) | not met |
 
-Figures from the clean-clone CI run of commit da9fa6f (2026-12-24, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1856 s on 8 cores (30.9 min; `.ci/run` 31 min 1 s wall, 192.3 min of user CPU); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 27 of 30, the three failures on `signoff/pending`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The clean-clone CI run of b329e6b (fault_circuit aimed at boot_ron in place of first_conversion) printed the same figures: `make test` 1728 s (28.8 min; `.ci/run` 28 min 52 s wall, 178.3 min of user CPU), the same verdicts, faults 3 of 3 and 1 of 1 caught. The datasheet (`doc/datasheet.md`) gives each row at every corner, the model's parameters and plots from the run of da9fa6f.
+Figures from the clean-clone CI run of commit bef50a1 (2026-12-24, 21:08 to 21:33 UTC, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1436 s on 8 cores (23.9 min) and 155.7 min of user CPU (budget 130 min: over it, design note *CI's CPU time by bench*); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 31 of 35, the four failures on `signoff/pending`, each with three recorded attempts in `out_of_reach`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each row at every corner from this run.
 
-Other figures of the same run (bench outputs in its run folders): analog power 10.18 uW at tt =
-VDDA 6.24 pJ + VREF 3.94 pJ + VCM 0 pJ a conversion (8.76 uW at ss_cold, 13.30 uW at ff_hot);
-VREF energy 270 Cu·VREF² a conversion on the power code set (Cu = 10.125 fF), against 148.0 for
-the ideal EMCS array on the same codes: the extracted unit is 11.24 fF, and the drawn array's
-bottom-plate wiring (to ground, the substrate and the other groups) adds the rest (the schematic
-array with its estimated loads gave 163.6, commit 13be1e6), see *Known limits*; every early
-reset reaches VCM 21 ns (ss_cold) to 36 ns (ff_hot) before the next cap leaves it; gain error
-+4.1 to +5.8 % (the top plates' own load: 185 fF a side besides the units in the array's
-extraction at tt, design note *The drawn capacitor array*); first conversion after
-power-down equal to the settled code at every corner (941 at tt); power-down current 0.263 uA
-at ff_hot, all but 0.2 nA from VDDA; test-mode cap-9-alone check (cap9_err_lsb) 0 to 0.125 LSB.
-The drawn array: 34,073 um2, DRC zero in KLayout and Magic, LVS match, worst group weight
-0.033 LSB (ff_hot). `make test` took 1370 s on 8 cores (22.8 min; `.ci/run` 22 min 54 s wall,
-164.2 min of user CPU); in the run of 3dce2dc 1336 s (`.ci/run` 22 min 19 s, 159.8 min of CPU).
+Other figures of the same run (bench outputs in its run folders): analog power 12.38 uW at tt
+(10.18 uW with the comparator before its offset repair); gain error +4.99 / +4.13 / +5.86 % at
+tt / ss_cold / ff_hot, so the full scale is +-VREF/(1+g) = +-1.143 / +-1.152 / +-1.133 V (the
+model bench's transistor power run); the kick decisions hold with VREF and VCM from 0.5, 50 and
+200 ohm at every corner (nine runs); comparator offset sigma 3.95 mV over 30 samples at tt (the
+model's 30 instances a corner: 3.91 / 4.17 / 3.99 mV); comparator noise, an estimate from
+`.noise` and the reset kT/C, 456 / 234 / 941 uV rms; every early reset reaches VCM 21 ns
+(ss_cold) to 36 ns (ff_hot) before the next cap leaves it; power-down current 0.27 uA at ff_hot.
+`make converge` (design note *Convergence of the whole-converter benches*): every code and figure
+of linearity, wake and testmode agreed with reltol 1e-4 and a 0.1 ns ceiling at the three
+corners; one power-bench code at ff_hot flipped (an input 0.04 LSB from its code edge; note
+*Convergence: one power-bench code at ff_hot*). `make impedance` (note *Reference source
+impedance*): linearity 0.419 LSB at tt from 0.5, 50 and 200 ohm, 0.606 / 0.883 / 0.883 LSB at
+ff_hot, on the comparator before its offset repair.
 
 ![The drawn capacitor array](doc/bulrush_array.png)
 
@@ -132,22 +136,19 @@ bottom. The picture is made by `scripts/layout_png.py` from the built GDS.
 
 Known limits: the bootstrap's devices see 1.990 V at ff_hot against the project's 1.98 V rows
 (three recorded attempts; every switching node is kicked past its rail by its driver's edge, and
-at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 2.2 to 4.0 mV sigma
-(six instances at each corner in the model bench; ten samples at tt gave 5.4 mV earlier; the
-converter's figures subtract it); its noise is an estimate from `.noise` of the input pair
-(0.38 to 0.51 mV rms), the latch's share not included; the drawn array's wiring puts 4 to 6 % of
-gain error on the top plates and 0.24 pF to ground and 0.2 pF to cap 8 on cap 9's bottom
-plates, which raises the reference energy above the plan's 3.5 uW budget (3.9 uW at tt; design
-note *The drawn capacitor array*, section *Bottom-plate parasitics*). The planted circuit fault
-of the model (the bootstrap's ratio capacitor ten times too wide) drops the model's SNDR to
-23.5 dB at tt and 12.4 dB at ss_cold, but only to 58.4 dB at ff_hot, where the planted switch
-still reads 0.3 to 0.9 kohm (model bench in a patched copy): it fails the sndr row at two corners
-of three.
+at ff_hot VDD is the limit itself); the comparator's untrimmed offset is 3.95 mV sigma against
+the plan's 3 mV (three recorded attempts: a pair large enough for 3 mV puts the gain error over
+its 6 % row); its noise estimate is 941 uV at ff_hot, above the plan's 0.59 mV budget (sndr
+56.3 dB there, the row met); analog power 12.4 uW at tt, above the plan's 12 uW (the
+specification's 20 uW met); `make test` takes 156 min of user CPU against the 130-minute budget
+(under the 180-minute ceiling). The planted circuit fault of the model (the bootstrap's ratio
+capacitor ten times too wide) fails the sndr row at two corners of three in the run above (13.2 dB at
+ss_cold; 55.9 dB at the third); faults 3 of 3 caught.
 
 ## Conventions
 Offset binary, D9 first (the first decision); 0 V differential lies on the 511/512 transition;
 x = Vin/VREF gives the ideal code floor(512(x+1)), LSB 2.34 mV. The converter's gain error g
-(+4.8 to +5.9 %, the top plates' own load besides the units) makes the full scale +-VREF/(1+g),
+(+4.1 to +5.9 %, the top plates' own load besides the units) makes the full scale +-VREF/(1+g),
 about +-1.13 to +-1.15 V by corner (datasheet, *Full scale and gain error*): an input beyond it
 reads 0 or 1023. VREF and VCM may come from any source of 0.5 to 200 ohm (the range that was run).
 A conversion is 12 clocks of 12 MHz: two to track, ten decisions. PD (sampled on rising edges)

@@ -80,26 +80,27 @@ moves the array on the edge that ends tracking (design review finding R1).
 
 ## Specification rows: figures at every corner
 
-Output of `scripts/results_table.py --corners` on the clean-clone CI run of commit da9fa6f
-(2026-12-24, `.ci/run`: `signoff run signoff/bulrush.toml`, SIGNOFF OPEN only on the three
-bootstrap stress rows below; `signoff run signoff/bulrush_array.toml`, SIGNOFF PASS). "-": the row
-is not judged at that corner. Corners: tt 1.8 V 25 C; ss_cold ss 1.62 V -40 C, res and cap high;
-ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are this design's own bounds on its
-blocks; the others are the specification's.
+Output of `scripts/results_table.py --corners` on the clean-clone CI run of commit bef50a1
+(2026-12-24, `.ci/run`: `signoff run signoff/bulrush.toml`, SIGNOFF OPEN only on the four rows
+below with three recorded attempts each; `signoff run signoff/bulrush_array.toml`, SIGNOFF PASS).
+"-": the row is not judged at that corner. Corners: tt 1.8 V 25 C; ss_cold ss 1.62 V -40 C, res
+and cap high; ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are this design's own
+bounds on its blocks; the others are the specification's. kick_decisions holds at 0.5, 50 and
+200 ohm of VREF and VCM source at each corner (the column gives the worst of the three).
 
 | Row | Limit | tt | ss_cold | ff_hot | mismatch samples at tt | From |
 |---|---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | - | - | - | 0.419 to 0.581 (5) | transistors, extracted array |
-| dc_linearity | <= 2 LSB | 0.419 | 0.408 | 0.883 | - | transistors, extracted array |
+| dc_linearity_tt | <= 1 LSB | - | - | - | 0.495 to 0.81 (5) | transistors, extracted array |
+| dc_linearity | <= 2 LSB | 0.405 | 0.592 | 0.577 | - | transistors, extracted array |
 | first_conversion | <= 2 LSB | 0 | 0 | 0 | - | transistors, extracted array |
-| analog_power | <= 20 uW | 10.18 | - | - | - | transistors, extracted array |
-| powerdown_current | <= 2 uA | 0.0017 | 0.0004 | 0.2629 | - | transistors, extracted array |
+| analog_power | <= 20 uW | 12.38 | - | - | - | transistors, extracted array |
+| powerdown_current | <= 2 uA | 0.0017 | 0.0004 | 0.2685 | - | transistors, extracted array |
 | testmode_carry | <= 1 LSB | 0 | 0 | 0 | - | transistors, extracted array |
-| testmode_carry_mismatch | <= 1 LSB | - | - | - | 0 to 0.125 (5) | transistors, extracted array |
-| energy_agreement | <= 15 % | 0.53 | 0.5 | 0.88 | - | model, extracted array |
-| sndr | >= 55 dB | 59.31 | 60.07 | 59.55 | - | model, extracted array |
+| testmode_carry_mismatch | <= 1 LSB | - | - | - | 0 to 0.062 (5) | transistors, extracted array |
+| energy_agreement | <= 15 % | 0.31 | 0.29 | 1 | - | model, extracted array |
+| sndr | >= 55 dB | 59.26 | 60.35 | 56.34 | - | model, extracted array |
 | inl_yield | <= 1 LSB | 0.256 | 0.26 | 0.253 | - | model, extracted array |
-| emcs_saving | >= 8 % (stretch) | 9.8 | 10.11 | 9.47 | - | model, extracted array |
+| emcs_saving | >= 8 % (stretch) | 9.76 | 10.08 | 9.44 | - | model, extracted array |
 | logic_bench | <= 0  | 0 | - | - | - | sequencer RTL |
 | logic_reset | <= 0  | 0 | - | - | - | sequencer RTL |
 | flow_routed | <= 0  | 0 | - | - | - | sequencer, routed (stock flow) |
@@ -108,25 +109,52 @@ blocks; the others are the specification's.
 | flow_hold_ss | >= 0 ns | 0.8483 | - | - | - | sequencer, routed (stock flow) |
 | flow_setup_ff | >= 0 ns | 0.7943 | - | - | - | sequencer, routed (stock flow) |
 | flow_hold_ff | >= 0 ns | 0.229 | - | - | - | sequencer, routed (stock flow) |
-| early_reset_order (project) | >= 5 ns | 33 | 21 | 36 | - | transistors, extracted array |
-| kick_decisions (project) | <= 0  | 0 | 0 | 0 | - | transistors, extracted array |
+| gain_error (project) | <= 6 % | 4.995 | 4.126 | 5.863 | - | transistors, extracted array |
+| model_gain_agreement (project) | <= 0.5 % | 0 | 0 | 0.02 | - | model, extracted array |
+| cap9_err (project) | <= 1 LSB | 0.063 | 0 | 0 | - | transistors, extracted array |
+| cap9_err_mismatch (project) | <= 1 LSB | - | - | - | 0 to 0.063 (5) | transistors, extracted array |
+| early_reset_order (project) | >= 5 ns | 33 | 21 | 36 | - | model, extracted array |
+| kick_decisions (project) | <= 0  | - | - | - | - | transistors, extracted array |
 | cmp_rdy_completion (project) | <= 0  | 0 | 0 | 0 | - | transistors (block bench) |
-| cmp_rdy_lag (project) | >= 1 ns | 1.648 | 2.47 | 1.234 | - | transistors (block bench) |
-| cmp_decision_time (project) | <= 5 ns | 2.721 | 4.617 | 1.964 | - | transistors (block bench) |
+| cmp_rdy_lag (project) | >= 1 ns | 1.648 | 2.47 | 1.235 | - | transistors (block bench) |
+| cmp_decision_time (project) | <= 5 ns | 2.766 | 4.21 | 2.15 | - | transistors (block bench) |
 | boot_ron (project) | <= 500 ohm | 234.4 | 298.8 | 247.3 | - | transistors (block bench) |
 | boot_vgs (project) | <= 1.98 V | 1.811 | 1.64 | 1.99 | - | transistors (block bench) |
 | boot_vgd (project) | <= 1.98 V | 1.81 | 1.64 | 1.99 | - | transistors (block bench) |
 | boot_vds (project) | <= 1.98 V | 1.814 | 1.64 | 1.99 | - | transistors (block bench) |
 | boot_droop (project) | <= 0.1 LSB | 0.0002564 | 0.0001282 | 0.01397 | - | transistors (block bench) |
-| dac_settling (project) | <= 35 ns | 8.724 | 10.07 | 7.972 | - | transistors (block bench) |
+| dac_settling (project) | <= 35 ns | 8.623 | 9.975 | 7.919 | - | transistors (block bench) |
 | dac_break_before_make (project) | <= 0 ns | 0 | 0 | 0 | - | transistors (block bench) |
-| array_weight_err (project) | <= 0.1 LSB | 0.0272 | 0.0229 | 0.033 | - | extracted array alone |
+| cmp_offset_sigma (project) | <= 3 mV | - | - | - | 3.95 to 3.95 (1) | transistors (block bench) |
 
 Not met: boot_vgs, boot_vgd and boot_vds at ff_hot (1.990 V against 1.98 V, three recorded
-attempts, design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*); they
-stand on `signoff/pending`. Every other row is met at every corner.
+attempts, design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*), and
+cmp_offset_sigma (3.95 mV against 3 mV at tt, three recorded attempts, design note *Comparator:
+offset sigma from 30 samples, three attempts at the plan's 3 mV*); they stand on
+`signoff/pending`. Every other row is met at every corner.
 
-## Model parameters (bench `model`, same run)
+## Full scale and gain error
+
+The top plates carry a load besides the units (the array's wiring, 97 fF to ground and 78 fF to
+the other plate a side at tt, the comparator's input and the open sampling switch), which
+attenuates every DAC step: the gain error g is +4.99 / +4.13 / +5.86 % at tt / ss_cold / ff_hot
+(row gain_error, linearity bench, run above), and the full scale is +-VREF/(1+g) = +-1.143 /
++-1.152 / +-1.133 V (the model bench's transistor power run). An input beyond it reads 0 or 1023.
+
+## Reference source impedance
+
+VREF and VCM were run from 0.5, 50 and 200 ohm: the kickback bench at tt, ss_cold and ff_hot in
+CI (row kick_decisions, nine runs, no wrong decision), and the linearity bench at tt and ff_hot in
+`make impedance` (0.419 LSB at tt from every source; 0.606 / 0.883 / 0.883 LSB at ff_hot from
+0.5 / 50 / 200 ohm; runs of 19:14 to 19:35 UTC on the comparator before its offset repair,
+design note *Reference source impedance*). The switch cell decouples VREF with 5 pF of MiM.
+
+## Model parameters (bench `model`)
+
+The noise and offset lines are from the clean-clone CI run of bef50a1; the other lines, the long
+records and the plots below are from the run of da9fa6f, before the comparator's offset repair and
+the switch cell's VREF decoupling (in the run of bef50a1: sndr 59.26 / 60.35 / 56.34 dB, energy
+error 0.31 / 0.29 / 1.0 %, VREF energy 3.93 / 4.37 / 3.56 pJ a conversion).
 
 Each is simulated at the corner by the model bench on the four blocks, the array read from its
 extraction.
@@ -136,8 +164,8 @@ extraction.
 | MiM unit (fF) | 10.13 | 12.26 | 8.27 | one-unit AC run |
 | sampled capacitance a side (pF) | 5.96 | 7.05 | 5.01 | extracted array and units |
 | sampling switch Ron, max over 0..1.2 V (ohm) | 234 | 298 | 247 | bootstrap transient |
-| comparator noise, input-referred (uV rms) | 489 | 376 | 505 | `.noise` of the input pair at its integration bias, an estimate |
-| comparator offset sigma (mV, untrimmed) | 2.5 | 4.0 | 2.2 | six instances with the kit's mismatch on |
+| comparator noise, input-referred (uV rms) | 456 | 234 | 941 | estimate: `.noise` of the input pair over the window from the tail's turn-on, and the regenerating nodes' reset kT/C |
+| comparator offset sigma (mV, untrimmed) | 3.91 | 4.17 | 3.99 | 30 instances with the kit's mismatch on (the cell's own row: 3.95 mV over 30 samples at tt) |
 | VREF energy a conversion, transistors (pJ) | 3.94 | 4.38 | 3.56 | power transient, 8 codes |
 | the same, model (error %) | 0.53 | 0.50 | 0.88 | charge redistribution on the extracted array |
 | SNDR near Nyquist, worst of 20 draws (dB) | 59.3 | 60.1 | 59.6 | model, 4096 points |
@@ -184,11 +212,16 @@ a ring of dummies, P and N interleaved common-centroid.
 
 ## Statements
 
-- **Comparator noise** is an estimate from ngspice's `.noise` at the corner: one input device at
-  the integration-phase bias taken from a transient of the cell, its noise integrated over the
-  integration time and referred to the input (design note *Model: comparator noise from .noise at the balanced point read
-  meaningless values*); the latch's share is not included. It is not a measured or transient-noise figure.
-- **Offset is untrimmed.** The comparator's offset shifts every code alike; the linearity figures
+- **Comparator noise** is an estimate, not a measured or transient-noise figure. It counts the
+  input pair's channel noise (ngspice `.noise` of one pair device at the mean bias of the
+  integration window, from the tail's turn-on to the regenerating nodes' common mode at VDD/4,
+  integrated over sinc^2(f T_int) and referred to the input through the pair's gm averaged over
+  that window in a transient) and the reset switches' kT/C on the regenerating nodes, divided by
+  the gain to them at the end of the window. It leaves out the drain nodes' reset kT/C, the
+  cross-coupled pairs' and the latch's noise during regeneration, the tail's noise and clock
+  jitter. The model bench fails when the pair's figure lies outside 0.8 to 1.5 of 4 gamma kT/(gm
+  T_int) and checks `.noise` against 4kTR on a resistor divider.
+- **Offset is untrimmed** (3.95 mV sigma over 30 samples at tt). The comparator's offset shifts every code alike; the linearity figures
   subtract the zero-input code, and the endpoint fit and the spectrum ignore a static shift.
 - **Mismatch coefficients.** The model draws each MiM unit with sigma(dC/C) = 2.8 %·um/sqrt(W·L),
   the local term of the kit's reference cap_mim_m3_1 model (SkyWater SKY130 device models), 1.35 %

@@ -64,3 +64,10 @@ after a short window with little gain (A_X 3.3), so their reset noise is a third
 and the figure exceeds the plan's 0.59 mV (0.25 LSB) comparator budget by 3 %. Dividing by A_X
 at the end of the window is pessimistic: the input keeps integrating while regeneration starts, the reset charge
 does not.
+
+**Later (the resized comparator, commit d9a94a7).** The clean-clone CI run of 0a333cd stopped the
+model bench at ff_hot: the gain to the regenerating nodes at the end of the window read 0.907,
+under the bench's plausibility bound of 1. With the lvt cross-coupled PMOS the window ends early
+at ff_hot, so the gain there is below one and the reset kT/C is referred up, not down; the bound
+is now 0.5 (a misread window's end). `signoff sim signoff/bulrush.toml model --corner ff_hot --out
+build/signoff/lead_model_ff` (2026-12-24): sndr 56.34 dB, every model row met.
