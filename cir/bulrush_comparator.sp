@@ -8,12 +8,12 @@ XMCKP CKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMCKN CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls CKB low: tail on, resets off
 
 * --- STRONGARM CORE
-XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, regular Vt, off in reset: no static path (XP XN DP DN at VSS, every gate CMOS). It sets the pair's current; 14/0.15 (with a 36/0.5 pair) kicked harder while the latch decided and turned a +0.3 mV residue over on the kickback bench
-XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair, lvt: Vsg ~1 V at 1.62 V leaves a regular pfet off at ss_cold. 10 um2: 3.7 mV of the 3.9 mV offset sigma at tt; its channel charge is the kick that the array returns and its gate loads the top plates (gain error 5.86 % at ff_hot against 6 %), so it is no larger
+XMT  S  CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail, regular Vt, off in reset: no static path (XP XN DP DN at VSS, every gate CMOS); it sets the pair's current. Tried: 14/0.15 with a 36/0.5 pair kicked harder while the latch decided and turned a +0.3 mV residue over on the kickback bench (tt, ff_hot); 4/0.15 kept since the first cut
+XM1  DP INN S   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair, lvt: Vsg ~1 V at 1.62 V leaves a regular pfet off at ss_cold (12/1 and 24/0.5 regular: no decision). History: 10/0.5 first cut (offset sigma 5.8 mV, 30 samples); 5/0.5 halved the kick that the array returns (linearity 0.50..1.50 LSB at 20/0.5 before the switch cell's VREF return was matched); 44/0.5 gave 2.77 mV but 6.30 % gain error at ff_hot and 16 uW; 24/0.5 read 5.97 %; 20/0.5 taken: 3.95 mV (3.7 of it the pair), linearity 0.41..0.81 LSB over 20 samples at tt, its gate about 7.5 fF of each top plate's load
 XM2  DN INP S   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ matched to XM1; XP wins (to VDD) when V(INP) > V(INN): XM1 then carries more current
-XM3  XP XN  DP  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cross-coupled PMOS, lvt: 0.11 mV of offset per mV of Vt shift, 1.0 mV of the sigma; the regular 2/0.15 pair took 0.38 mV/mV and 5.8 mV, and a longer regular one more (4/0.3: 0.95 mV/mV, 8.9 ns at ss_cold)
+XM3  XP XN  DP  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cross-coupled PMOS, lvt: 0.11 mV of offset per mV of Vt shift, 1.0 mV of the sigma. History: regular 2/0.15 took 0.38 mV/mV and 5.8 mV; regular 4/0.3 0.95 mV/mV and 8.9 ns at ss_cold; lvt 16/0.35 0.06 mV less than 8/0.35 for 0.12 pJ more a decision; 8/0.35 taken
 XM4  XN XP  DN  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to XM3
-XM5  XP XN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS: on near Vtn, ends the integration phase; 2/0.3 holds its share of the offset to 1.0 mV
+XM5  XP XN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cross-coupled NMOS: on near Vtn, ends the integration phase. History: 1/0.15 first cut (1.3 mV of the sigma); 2/0.3 holds its share to 1.0 mV
 XM6  XN XP  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM5
 XMR1 XP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets XP to VSS in well under 1 ns; small, little C on XP
 XMR2 XN CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XMR1

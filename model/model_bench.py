@@ -13,8 +13,9 @@ SIGNOFF_TEMP, SIGNOFF_VREF, SIGNOFF_VCM. Every run below includes that header an
   dacsw    the switch capacitance of each bottom plate (benches/model_dacsw.sp);
   ron      the sampling switch's on-resistance over the input range (benches/model_ron.sp);
   ctop     the top plates' own load: comparator input in reset, open switch (benches/model_ctop.sp);
-  cmp      the comparator's integration phase (benches/model_cmp.sp);
-  cnode    its regenerating nodes' capacitance in reset, for their kT/C (benches/model_cnode.sp);
+  cmp      the comparator's integration phase to the onset of regeneration (benches/model_cmp.sp);
+  cnode    its reset nodes' capacitance in reset, XP/XN and DP/DN, for their kT/C (benches/model_cnode.sp);
+  inject   the gain from the input to each reset node pair, by charge injection (benches/model_inject.sp);
   noise    .noise of the input pair at that bias (benches/model_noise.sp);
   offset   the comparator's offset, 30 instances with the kit's mismatch on (benches/model_offset.sp).
 
@@ -68,6 +69,8 @@ OFFSET_RANGE_MV = 120.0      # bisection over +-60 mV: 8 sigma of the 7.5 mV tha
 OFFSET_STEPS = 10            # to 117 uV
 CTOP_LEVELS = 7              # top-plate levels 0, 0.2, ..., 1.2 V at VCM 0.6 V
 CTOP_TW_NS = 20              # window a level
+INJECT_RANGE_MV = 5.0       # the charge-injection bisection: +-5 mV ...
+INJECT_STEPS = 14            # ... to 0.6 uV
 NOISE_RATIO = (0.8, 1.5)     # the pair's .noise figure against its hand estimate: outside, the run is wrong
 RCHECK_OHM = 5e3             # the noise deck's 10 k || 10 k divider
 RCHECK_TOL = 0.02
@@ -333,36 +336,86 @@ def top_load(runner, vcm):
 
 
 def comparator_devices(netlist_text):
-    """ngspice's names of the tail (between S and VDD) and of the input pair's devices (gate on
-    INP, on INN) inside bulrush_comparator, for their currents and gm in the transient."""
+    """ngspice's names of the tail's devices (between S and VDD, gate neither input) and of the
+    input pair's (gate on INP, on INN) inside bulrush_comparator, for their currents and gm in
+    the transient: a list a side, one name a finger where the drawn cell's extraction splits a
+    device into its fingers."""
     _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
     devs = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5]
     tail = [w for w in devs if {w[1], w[3]} == {"S", "VDD"} and w[2] not in ("INP", "INN")]
-    pairp = [w for w in devs if w[2] == "INP"]
-    pairn = [w for w in devs if w[2] == "INN"]
-    if len(tail) != 1 or len(pairp) != 1 or len(pairn) != 1:
-        raise BenchFail("bulrush_comparator: expected one tail device between S and VDD and one device with its gate"
-                        " on each of INP, INN; found %d, %d, %d" % (len(tail), len(pairp), len(pairn)))
-    return ["%s.m%s" % (w[0].lower(), w[5]) for w in (tail[0], pairp[0], pairn[0])]
+    pairp = [w for w in devs if w[2] == "INP" and w[1] != w[3]]
+    pairn = [w for w in devs if w[2] == "INN" and w[1] != w[3]]
+    if not tail or not pairp or len(pairp) != len(pairn):
+        raise BenchFail("bulrush_comparator: expected tail devices between S and VDD and as many devices with their"
+                        " gate on INP as on INN; found %d, %d, %d" % (len(tail), len(pairp), len(pairn)))
+    return [["%s.m%s" % (w[0].lower(), w[5]) for w in side] for side in (tail, pairp, pairn)]
+
+
+PROBED = ("XP", "XN", "DP", "DN")
 
 
 def probe_copy(netlist_text):
-    """bulrush_comparator as bulrush_comparator_probe, its regenerating nodes XP XN as ports."""
+    """bulrush_comparator as bulrush_comparator_probe, its reset nodes XP XN DP DN as ports."""
     ports, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
     nets = {w for words in lines for w in words[1:] if "=" not in w}
-    if not {"XP", "XN"} <= nets or {"XP", "XN"} & set(ports):
-        raise BenchFail("bulrush_comparator: no internal nets XP and XN to probe")
-    return "\n".join([".subckt bulrush_comparator_probe %s XP XN" % " ".join(ports)]
+    if not set(PROBED) <= nets or set(PROBED) & set(ports):
+        raise BenchFail("bulrush_comparator: no internal nets %s to probe" % " ".join(PROBED))
+    return "\n".join([".subckt bulrush_comparator_probe %s %s" % (" ".join(ports), " ".join(PROBED))]
                      + [" ".join(words) for words in lines] + [".ends bulrush_comparator_probe"])
 
 
-def node_cap(runner, netlist_text):
-    """C_X of the regenerating nodes in reset, to the differential mode (model_cnode.sp)."""
-    text = runner.run("cnode", runner.deck("model_cnode.sp", {"PROBE": probe_copy(netlist_text)}))
-    cxp, cxn = echoed(text, "cnode", 2, "cnode", rows=1)[0]
-    if not (0.5 < cxp < 500 and 0.5 < cxn < 500):
-        raise BenchFail("cnode run: C_X %.3g, %.3g fF" % (cxp, cxn))
-    return 0.5 * (cxp + cxn) * 1e-15, abs(cxp - cxn) * 1e-15
+def node_caps(runner, netlist_text):
+    """C of the reset node pairs XP/XN and DP/DN in reset, each to the differential mode
+    (model_cnode.sp, one AC run a pair): {"x": (C, |C_P - C_N|), "d": (...)}."""
+    probe = probe_copy(netlist_text)
+    runs = {k: runner.start("cnode_" + k, runner.deck("model_cnode.sp", {
+        "PROBE": probe, "NODE": k, "ACX": 1 if k == "x" else 0, "ACD": 1 if k == "d" else 0})) for k in "xd"}
+    out = {}
+    for k, run in runs.items():
+        cp, cn = echoed(runner.finish("cnode_" + k, *run), "cnode", 2, "cnode_" + k, rows=1)[0]
+        if not (0.5 < cp < 500 and 0.5 < cn < 500):
+            raise BenchFail("cnode run %s: C %.3g, %.3g fF" % (k, cp, cn))
+        out[k] = (0.5 * (cp + cn) * 1e-15, abs(cp - cn) * 1e-15)
+    return out
+
+
+def regeneration_onset(t, xd, vin):
+    """Onset of regeneration in a comparator transient: t (uniform), xd = V(XP) - V(XN) for an
+    input vin. The regeneration's time constant tau is fitted (ln|xd| against t) where |xd| is
+    10 to 1000 times |vin|; the onset is the earliest time from which, up to that range, xd has
+    the sign of the decision (its largest excursion) and its local time constant xd/(dxd/dt)
+    stays within twice tau. Returns (onset, tau)."""
+    t, xd = np.asarray(t, float), np.asarray(xd, float) * np.sign(vin)
+    sgn = np.sign(xd[np.argmax(np.abs(xd))])
+    a = sgn * xd / abs(vin)
+    big = np.nonzero(a >= 1000)[0]
+    if sgn == 0 or not big.size:
+        raise BenchFail("cmp run: V(XP) - V(XN) never reaches 1000 times the input")
+    i_hi = big[0]
+    lo = np.nonzero(a[:i_hi] < 10)[0]
+    if not lo.size or i_hi - lo[-1] < 5:
+        raise BenchFail("cmp run: too few points where V(XP) - V(XN) grows from 10 to 1000 times the input")
+    i_lo = lo[-1] + 1
+    tau = 1.0 / np.polyfit(t[i_lo:i_hi], np.log(a[i_lo:i_hi]), 1)[0]
+    if not 0 < tau < 1e-8:
+        raise BenchFail("cmp run: regeneration time constant %.3g s" % tau)
+    slope = np.gradient(a, t)
+    ok = (a > 0) & (slope > 0) & (a <= 2 * tau * slope)
+    k = i_lo
+    while k > 0 and ok[k - 1]:
+        k -= 1
+    return float(t[k]), float(tau)
+
+
+def inject_gain(runner, netlist_text, nodes, c_pair, toff, vdd):
+    """Start the charge-injection run for a reset node pair ("x": XP/XN, "d": DP/DN): +q and -q
+    of 1 mV each on C placed as the reset lets go, and the input that cancels it bisected."""
+    q = 1e-3 * c_pair
+    t0 = toff + 2e-12
+    subs = {"PROBE": probe_copy(netlist_text), "NP": nodes[0], "NN": nodes[1], "RANGE_MV": INJECT_RANGE_MV,
+            "STEPS": INJECT_STEPS, "VDD": vdd, "I": "%.6e" % (q / 10e-12),
+            "T0": "%.6e" % t0, "T1": "%.6e" % (t0 + 1e-12), "T2": "%.6e" % (t0 + 10e-12), "T3": "%.6e" % (t0 + 11e-12)}
+    return runner.start("inject_" + nodes[0], runner.deck("model_inject.sp", subs)), q
 
 
 def comparator_pair(netlist_text):
@@ -386,29 +439,55 @@ def comparator_pair(netlist_text):
 
 def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
     """Input-referred noise of one decision: the pair's channel noise over the integration window
-    (.noise, an estimate) and the regenerating nodes' reset kT/C over the gain to them.
+    (.noise, an estimate) and the reset nodes' kT/C, each pair over its gain from the input.
 
       sigma_pair^2  = integral of 2 S_device(f) sinc^2(f T_int) df x gm_op/gm_win
                       (hand: 4 gamma kT/(gm_win T_int))
-      sigma_reset^2 = 2 kT/C_X / A_X^2                                   (C_X to the differential mode)
+      sigma_reset^2 = 2 kT/C_X / A_X^2 + 2 kT/C_D / A_D^2     (C to the differential mode)
       sigma^2       = sigma_pair^2 + sigma_reset^2
+    T_int runs from the tail's turn-on to the onset of regeneration (regeneration_onset).
     S_device is the .noise density of one pair device at the window's mean bias, where its gm is
     gm_op; the window's charge gain is G = gm_win T_int (the transient's integral of gm), so
-    the density is referred to the input through gm_win (for the thermal part, S ~ 1/gm)."""
+    the density is referred to the input through gm_win (for the thermal part, S ~ 1/gm).
+    A_X, A_D: the gain from the input to XP - XN and to DP - DN, each found as the input that
+    cancels a charge placed on that pair as the reset lets go (model_inject.sp); a gain under 1
+    to the regenerating nodes XP, XN means a misread run, and the bench fails."""
     tail, pairp, pairn = comparator_devices(netlist_text)
-    text = runner.run("cmp", runner.deck("model_cmp.sp", {"VDD": vdd, "TAIL": tail, "PAIRP": pairp, "PAIRN": pairn}))
-    t_int_ns, vs, vd, t_dec_ns, dec, t_lag_ns, gain_x, gm_win_us = echoed(text, "cmp", 8, "cmp", rows=1)[0]
-    if not (0 < t_int_ns < 20) or not (0 < t_dec_ns < 40) or dec < 0.5 * vdd or not (0 <= t_lag_ns < 2):
-        raise BenchFail("cmp run: integration phase %.3g ns from the tail's turn-on %.3g ns after CLK, RDY %.3g ns,"
-                        " decision %.3g V (0.5 mV input)" % (t_int_ns, t_lag_ns, t_dec_ns, dec))
-    gm_win = gm_win_us * 1e-6
-    # a gain under 0.5 means the window's end was misread; at ff_hot the lvt latch PMOS end the
-    # window early and the gain is about 0.9, so the reset kT/C is referred up, not down
-    if gain_x < 0.5 or gm_win <= 0:
-        raise BenchFail("cmp run: gain to the regenerating nodes %.3g at the end of integration, the pair's mean gm"
-                        " %.3g uS" % (gain_x, gm_win_us))
-    c_x, c_x_diff = node_cap(runner, netlist_text)
-    t_int = t_int_ns * 1e-9
+    saves = " ".join(["@m.x1.%s[id]" % d for d in tail] + ["@m.x1.%s[gm]" % d for d in pairp + pairn])
+    text = runner.run("cmp", runner.deck("model_cmp.sp", {
+        "VDD": vdd, "SAVES": saves, "TAIL": " + ".join("@m.x1.%s[id]" % d for d in tail),
+        "PAIRP": " + ".join("@m.x1.%s[gm]" % d for d in pairp), "PAIRN": " + ".join("@m.x1.%s[gm]" % d for d in pairn)}))
+    t_on, t_dec_ns, dec, t_lag_ns, t_off = echoed(text, "cmp", 5, "cmp", rows=1)[0]
+    if not (0 < t_dec_ns < 40) or dec < 0.5 * vdd or not (0 <= t_lag_ns < 2) or not (20e-9 < t_off < 27e-9):
+        raise BenchFail("cmp run: RDY %.3g ns, decision %.3g V (0.5 mV input), tail's turn-on %.3g ns after CLK,"
+                        " reset released at %.4g ns" % (t_dec_ns, dec, t_lag_ns, t_off * 1e9))
+    caps = node_caps(runner, netlist_text)
+    inj = {k: inject_gain(runner, netlist_text, n, caps[k][0], t_off, vdd) for k, n in (("x", ("xp", "xn")), ("d", ("dp", "dn")))}
+    try:
+        wave = np.array(read_table(os.path.join(runner.work, "cmp_wave.txt"), 12))
+    except BenchError as e:
+        raise BenchFail("cmp run: %s" % e)
+    tw, xd, gmp, gmn, vsw, daw = wave[:, 0], wave[:, 1], wave[:, 3], wave[:, 5], wave[:, 7], wave[:, 9]
+    t_reg, tau_reg = regeneration_onset(tw, xd, 0.5e-3)
+    win = (tw >= t_on) & (tw <= t_reg)
+    if t_reg <= t_on or win.sum() < 5:
+        raise BenchFail("cmp run: the onset of regeneration (%.4g ns) is not after the tail's turn-on (%.4g ns)"
+                        % (t_reg * 1e9, t_on * 1e9))
+    t_int = t_reg - t_on
+    vs = float(trapezoid(vsw[win], tw[win]) / (tw[win][-1] - tw[win][0]))
+    vd = float(trapezoid(daw[win], tw[win]) / (tw[win][-1] - tw[win][0]))
+    n_side = len(pairp)                      # fingers a side: the drawn cell's extraction splits the pair
+    gm_win = float(trapezoid(0.5 * (gmp[win] + gmn[win]), tw[win]) / (tw[win][-1] - tw[win][0]))
+    gains = {}
+    for k, (run, q) in inj.items():
+        vc, nok = echoed(runner.finish("inject_" + ("xp" if k == "x" else "dp"), *run), "inject", 2, "inject_" + k, rows=1)[0]
+        if nok != INJECT_STEPS or abs(vc) >= 0.99 * INJECT_RANGE_MV * 1e-3 or vc == 0:
+            raise BenchFail("inject run %s: cancelling input %.4g mV (%d of %d steps decided)" % (k, vc * 1e3, nok, INJECT_STEPS))
+        gains[k] = 2 * q / caps[k][0] / abs(vc)
+    gain_x = gains["x"]
+    if gain_x < 1 or gm_win <= 0:
+        raise BenchFail("cmp run: gain to the regenerating nodes %.3g (charge injection), the pair's mean gm"
+                        " %.3g uS" % (gain_x, gm_win * 1e6))
     kt = bm.K_BOLTZMANN * (temp_c + 273.15)
     s_in = None
     gms = []
@@ -435,19 +514,26 @@ def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
         f = spec[:, 0]
         s = count * spec[:, 1] ** 2
         s_in = s if s_in is None else s_in + s
+    # n_side equal fingers a side in parallel: a side's input-referred density is a finger's over
+    # n_side, so the two sides give 2 S_finger / n_side = (sum of count x S_finger) / n_side^2
+    s_in = s_in / n_side ** 2
     weight = np.sinc(f * t_int) ** 2
-    gm_op = float(np.mean(gms))
+    gm_op = float(np.mean(gms)) * n_side
     pair_sigma = math.sqrt(trapezoid(s_in * weight, f) * gm_op / gm_win)
     pair_hand = math.sqrt(4 * GAMMA * kt / (gm_win * t_int))
     ratio = pair_sigma / pair_hand
     if not NOISE_RATIO[0] <= ratio <= NOISE_RATIO[1]:
         raise BenchFail("noise run: the pair's .noise figure %.1f uV is %.2f of its hand estimate %.1f uV, "
                         "outside %.1f to %.1f" % (pair_sigma * 1e6, ratio, pair_hand * 1e6, *NOISE_RATIO))
-    reset = math.sqrt(2 * kt / c_x) / gain_x
+    reset_x = math.sqrt(2 * kt / caps["x"][0]) / gains["x"]
+    reset_d = math.sqrt(2 * kt / caps["d"][0]) / gains["d"]
+    reset = math.hypot(reset_x, reset_d)
     white = float(np.interp(1.0 / (2 * t_int), f, s_in))
     return {"sigma": math.hypot(pair_sigma, reset), "hand": math.hypot(pair_hand, reset), "pair": pair_sigma,
-            "pair_hand": pair_hand, "ratio": ratio, "reset": reset, "c_x": c_x, "c_x_diff": c_x_diff,
-            "gain_x": gain_x, "t_int": t_int, "t_lag": t_lag_ns * 1e-9, "vs": vs, "vd": vd,
+            "pair_hand": pair_hand, "ratio": ratio, "reset": reset, "reset_x": reset_x, "reset_d": reset_d,
+            "c_x": caps["x"][0], "c_x_diff": caps["x"][1], "c_d": caps["d"][0], "c_d_diff": caps["d"][1],
+            "gain_x": gains["x"], "gain_d": gains["d"], "t_int": t_int, "t_lag": t_lag_ns * 1e-9, "vs": vs, "vd": vd,
+            "tau_reg": tau_reg, "t_off": t_off, "t_on": t_on,
             "gm": gm_op, "gm_win": gm_win, "t_dec": t_dec_ns * 1e-9, "white": white, "rcheck": rchk / r_hand}
 
 
@@ -667,8 +753,12 @@ def main():
     p("settle_err_max_lsb", settle_err_lsb, "%.3f", "sampled sine less its best-fit sine (amplitude, phase, DC): settling and signal-dependent lag")
     p("ktc_uv", ktc * 1e6, "%.1f", "sqrt(kT/C_sampled), each side")
     p("cmp_t_int_ns", cmp["t_int"] * 1e9, "%.3f", "comparator transient %s, the tail's turn-on (10 %% of its peak "
-      "current) to mean(XP,XN) = VDD/4" % at)
+      "current) to the onset of regeneration (V(XP) - V(XN) growing within twice the regeneration's time constant)" % at)
+    p("cmp_tau_reg_ps", cmp["tau_reg"] * 1e12, "%.1f", "the same run, regeneration time constant, fitted where V(XP) - V(XN) "
+      "is 10 to 1000 times the input")
     p("cmp_t_tail_ns", cmp["t_lag"] * 1e9, "%.3f", "the same run, CLK's 50 % rise to the tail's turn-on")
+    p("cmp_t_release_ns", (cmp["t_off"] - cmp["t_on"]) * 1e9 + cmp["t_lag"] * 1e9, "%.3f", "the same run, CLK's 50 %% "
+      "rise to the reset's release (CKB through 0.1 VDD), where the injection runs place their charge")
     p("cmp_t_dec_ns", cmp["t_dec"] * 1e9, "%.3f", "comparator transient %s, CLK to RDY at 0.5 mV" % at)
     p("cmp_vs_int_v", cmp["vs"], "%.3f", "comparator transient %s, tail node mean over T_int" % at)
     p("pair_gm_us", cmp["gm"] * 1e6, "%.1f", "input pair operating point %s at the window's mean bias" % at)
@@ -683,9 +773,15 @@ def main():
     p("noise_check_4ktr", cmp["rcheck"], "%.4f", ".noise of a 10 k || 10 k divider over sqrt(4kTR), the same deck")
     p("cmp_c_x_ff", cmp["c_x"] * 1e15, "%.2f", "regenerating node XP (XN) to the differential mode in reset, AC run %s "
       "(XP, XN differ by %.2f fF)" % (at, cmp["c_x_diff"] * 1e15))
-    p("cmp_gain_x", cmp["gain_x"], "%.2f", "(V(XP) - V(XN))/(V(INP) - V(INN)) at the end of integration, comparator transient")
-    p("cmp_noise_reset_uv", cmp["reset"] * 1e6, "%.1f", "reset kT/C of XP, XN at the input: sqrt(2kT/C_X)/A_X")
-    p("cmp_noise_uv", sigma_n * 1e6, "%.1f", "pair and reset in quadrature, the model's decision noise (estimate)")
+    p("cmp_c_d_ff", cmp["c_d"] * 1e15, "%.2f", "the pair's drain DP (DN) likewise (DP, DN differ by %.2f fF)" % (cmp["c_d_diff"] * 1e15))
+    p("cmp_gain_x", cmp["gain_x"], "%.2f", "input to V(XP) - V(XN): charge on XP, XN as the reset lets go over the input that "
+      "cancels it, bisected %s (the bench fails under 1)" % at)
+    p("cmp_gain_d", cmp["gain_d"], "%.2f", "input to V(DP) - V(DN), the same way")
+    p("cmp_noise_reset_x_uv", cmp["reset_x"] * 1e6, "%.1f", "reset kT/C of XP, XN at the input: sqrt(2kT/C_X)/A_X")
+    p("cmp_noise_reset_d_uv", cmp["reset_d"] * 1e6, "%.1f", "reset kT/C of DP, DN at the input: sqrt(2kT/C_D)/A_D")
+    p("cmp_noise_reset_uv", cmp["reset"] * 1e6, "%.1f", "the two in quadrature")
+    p("cmp_noise_uv", sigma_n * 1e6, "%.1f", "pair and resets in quadrature, the model's decision noise (estimate; "
+      "the latch's own noise during regeneration is not included)")
     p("cmp_noise_hand_uv", cmp["hand"] * 1e6, "%.1f", "pair's hand estimate and reset in quadrature")
     p("cmp_offset_sigma_mv", sigma_os * 1e3, "%.2f", "%d comparator instances, kit mismatch on, %s; static: "
       "removed by the endpoint fit, DC in the spectrum (values %s mV)" % (OFFSET_INSTANCES, at, " ".join("%.1f" % (o,) for o in offs)))

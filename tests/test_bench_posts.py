@@ -92,6 +92,22 @@ class Linearity(unittest.TestCase):
             worst, _, _, _ = linearity_post.evaluate(lin_rows(codes), self.params)
             self.assertAlmostEqual(worst, 4.0, places=1)
 
+    def test_gain_is_least_squares(self):
+        # a 5 % gain about the zero code: both lines read it; one end code off by 2 moves the
+        # end-point line's gain by 2/1.8/512 but the least-squares line's much less
+        zero = self.ideal_codes()[-1]
+        n = int(self.params["lin_n"])
+        codes = [round(zero + 1.05 * (c - zero)) for c in self.ideal_codes()]
+        _, _, gain, _ = linearity_post.evaluate(lin_rows(codes), self.params)
+        self.assertAlmostEqual(gain, 5.0, delta=0.1)
+        hi = max(range(1, n - 1), key=lambda i: self.params["lin_x%d" % i])
+        codes[hi] += 2
+        _, _, gain2, _ = linearity_post.evaluate(lin_rows(codes), self.params)
+        g_end, _, c_hi = linearity_post.endpoint_gain(lin_rows(codes), self.params)
+        self.assertEqual(c_hi, codes[hi])
+        self.assertLess(abs(gain2 - gain), 0.1)
+        self.assertGreater(g_end - gain, 0.15)
+
     def test_offset_is_removed(self):
         codes = [c + 5 for c in self.ideal_codes()]
         worst, _, _, _ = linearity_post.evaluate(lin_rows(codes), self.params)
@@ -236,6 +252,10 @@ class Testmode(unittest.TestCase):
         self.assertAlmostEqual(carry, 0.75)
         self.assertAlmostEqual(cap9, 0.5)
         self.assertFalse(cb or kb)
+        # the search stops at 1/8 LSB: each transition is taken 1/16 LSB above the reported word
+        v, _, _, _, _ = testmode_post.evaluate(self.rows(100.0, 6e5, 100.0, 6e5), 1.2)
+        self.assertAlmostEqual(v[0], 100.0 + self.lsb / 16)
+        self.assertAlmostEqual(v[1], 6e5 + self.lsb / 16)
         _, carry, _, _, _ = testmode_post.evaluate(self.rows(100.0 + 2 * self.lsb, 6e5, 100.0, 6e5), 1.2)
         self.assertAlmostEqual(carry, 2.0)
 
@@ -251,9 +271,9 @@ class Testmode(unittest.TestCase):
                 testmode_post.evaluate(self.rows(0, 6e5, 0, 6e5, edge=edge), 1.2)
 
     def test_frame_search_on_edge_is_a_failing_bound(self):
-        # V_T beyond the window: the tester reports the window's last word, 31/16 LSB above V_N
+        # V_T beyond the window: the tester reports the window's last step, 30/16 LSB above V_N
         _, carry, cap9, cb, kb = testmode_post.evaluate(
-            self.rows(100.0, 6e5, 100.0 + 31 / 16 * self.lsb, 6e5, edge=(0, 0, 1, 0)), 1.2)
+            self.rows(100.0, 6e5, 100.0 + 30 / 16 * self.lsb, 6e5, edge=(0, 0, 1, 0)), 1.2)
         self.assertTrue(cb)
         self.assertFalse(kb)
         self.assertGreater(carry, 1.0)

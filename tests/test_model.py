@@ -210,15 +210,49 @@ class ComparatorRuns(unittest.TestCase):
 
     def test_devices_found_in_the_cell(self):
         tail, pairp, pairn = mb.comparator_devices(self.cell())
-        self.assertTrue(tail.startswith("xmt.m") and "pfet" in tail)
-        self.assertTrue(pairp.endswith("pfet_01v8_lvt") and pairn.endswith("pfet_01v8_lvt"))
+        self.assertEqual(len(tail), 1)
+        self.assertTrue(tail[0].startswith("xmt.m") and "pfet" in tail[0])
+        self.assertTrue(len(pairp) == len(pairn) == 1)
+        self.assertTrue(pairp[0].endswith("pfet_01v8_lvt") and pairn[0].endswith("pfet_01v8_lvt"))
         self.assertNotEqual(pairp, pairn)
+
+    def test_fingers_and_shorted_dummies(self):
+        # an extraction's form: the pair in fingers, a dummy with drain and source tied
+        fingers = """.subckt bulrush_comparator INP INN CLK OUTP OUTN RDY VDD VSS
+X0 S CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X1 DP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+X2 DN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+X3 DP INN S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+X4 DN INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+X5 S INP S VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5
+.ends bulrush_comparator
+"""
+        tail, pairp, pairn = mb.comparator_devices(fingers)
+        self.assertEqual(tail, ["x0.msky130_fd_pr__pfet_01v8"])
+        self.assertEqual(len(pairp), 2)
+        self.assertEqual(len(pairn), 2)
+        with self.assertRaises(mb.BenchFail):
+            mb.comparator_devices(fingers.replace("X4 DN INP", "X4 DN CLK"))
+
+    def test_onset_of_regeneration(self):
+        # a ramp (integration) hands over to an exponential with tau = 50 ps at t = 1 ns
+        t = np.arange(0, 3e-9, 1e-12)
+        tau, vin = 50e-12, 0.5e-3
+        xd = np.where(t < 1e-9, 2 * vin * t / 1e-9, 2 * vin * np.exp((t - 1e-9) / tau))
+        onset, fit = mb.regeneration_onset(t, xd, vin)
+        self.assertAlmostEqual(fit, tau, delta=0.5e-12)
+        self.assertLess(abs(onset - 1e-9), 0.02e-9)
+        # the same input of the other sign
+        onset2, _ = mb.regeneration_onset(t, -xd, -vin)
+        self.assertAlmostEqual(onset2, onset)
+        with self.assertRaises(mb.BenchFail):
+            mb.regeneration_onset(t, np.minimum(xd, 100 * vin), vin)
 
     def test_probe_copy_brings_out_the_regenerating_nodes(self):
         text = mb.probe_copy(self.cell())
         first = text.split("\n")[0].split()
         self.assertEqual(first[:2], [".subckt", "bulrush_comparator_probe"])
-        self.assertEqual(first[-2:], ["XP", "XN"])
+        self.assertEqual(first[-4:], ["XP", "XN", "DP", "DN"])
         self.assertEqual(text.count("\n") + 1, len(bm.subckt_lines(self.cell(), "bulrush_comparator")[1]) + 2)
         with self.assertRaises(mb.BenchFail):
             mb.probe_copy(self.cell().replace(" XP ", " XQ "))
