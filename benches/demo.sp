@@ -1,13 +1,12 @@
 bulrush-adc demo: four DC inputs at transistor level, typical corner (make run)
 * Plain ngspice (not a sign-off bench): make run substitutes $ROOT and $PDK_ROOT in this deck and
 * in a copy of cir/bulrush_adc.sp, and runs it in build/run. A start-up conversion, then x = -0.5, 0, +0.25, +0.75 of full scale.
+* build/run/cells.sp, written by make run, includes each drawn cell's extraction (`signoff extract
+* signoff/bulrush.toml`, capacitance only, build/extracted/) and the schematic of each other cell.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .param vdd = 1.8 vref = 1.2 vcm = 0.6
-.include $ROOT/cir/bulrush_bootstrap.sp
-.include $ROOT/cir/bulrush_array.sp
-.include $ROOT/cir/bulrush_dacsw.sp
-.include $ROOT/cir/bulrush_comparator.sp
+.include $ROOT/build/run/cells.sp
 .include $ROOT/build/run/bulrush_adc.sp
 .include $ROOT/benches/conditions.sp
 

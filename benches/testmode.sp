@@ -1,7 +1,8 @@
 bulrush-adc test mode: major-carry transition against the normal-mode 511-to-512 transition
 * The tester (benches/tester/bulrush_tester.sv) finds V_N (511 -> 512), V_N2 (767 -> 768),
-* V_T (major-carry state shifted in) and V_T9 (cap 9 alone) to 1/16 LSB; benches/testmode_post.py
-* prints carry_err_lsb = |V_T - V_N| and cap9_err_lsb = |V_T9 - V_N2| in LSB.
+* V_T (major-carry state shifted in) and V_T9 (cap 9 alone) to 1/8 LSB (the DAC word is LSB/16,
+* the search stops at two words); benches/testmode_post.py prints carry_err_lsb = |V_T - V_N| and
+* cap9_err_lsb = |V_T9 - V_N2| in LSB.
 .include cir/bulrush_bootstrap.sp
 .include cir/bulrush_array.sp
 .include cir/bulrush_dacsw.sp
@@ -32,9 +33,9 @@ Bvd vd 0 V = (v(sel)>0.5 ? 0.5*{vref} : 0) + v(vword)*2*{vref}/1024/16
 Binp vinp_s 0 V = {vcm} + 0.5*v(vd)
 Binn vinn_s 0 V = {vcm} - 0.5*v(vd)
 
-* the tester reports each phase (rep high one clock, word = lo, the transition half a word above)
-* at falling edges 248, 250, 252 and 254, and raises fin at 255
-.tran 1n {256*tclk}
+* the tester reports each phase (rep high one clock, word = lo, the transition within two words
+* above) at falling edges 214, 216, 218 and 220, and raises fin at 221
+.tran 1n {222*tclk}
 .control
 set num_threads=1
 save v(vd) v(rep) v(fin) v(fail) v(edge) v(xadc.topp) v(xadc.topn)
@@ -52,7 +53,7 @@ while k < 5
   let k = k + 1
 end
 let tc = 1/12e6
-let t = 255.5*tc
+let t = 221.5*tc
 meas tran fi find v(fin) at=$&t
 meas tran fl find v(fail) at=$&t
 echo "5 0 $&fi $&fl" >> tm_results.txt

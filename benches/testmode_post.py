@@ -4,8 +4,9 @@
 Reads tm_results.txt, written by benches/testmode.sp in $SIGNOFF_DIR: for phases 1..4 the
 differential input (uV) while the tester reports, with that phase's window-edge flag and the
 tester's fail flag, and a last line (phase 5) with fin and fail at the end of the run. The tester
-reports word = lo, the last word below the transition, so the transition is taken half a DAC
-step (LSB/32) above.
+bisects to 1/8 LSB (two DAC words of LSB/16) and reports word = lo, the last word found below the
+transition, so the transition lies within 1/8 LSB above it and is taken half that step (LSB/16)
+above.
 """
 import os
 import sys
@@ -32,7 +33,7 @@ def evaluate(rows, vref):
         if edge[i]:
             raise BenchError("the search for %s ended on its window's edge" % PHASES[i])
     lsb_uv = 2.0 * vref / 1024 * 1e6
-    v = [r[1] + lsb_uv / 32.0 for r in rows[:4]]     # V_N, V_N2, V_T, V_T9 in uV
+    v = [r[1] + lsb_uv / 16.0 for r in rows[:4]]     # V_N, V_N2, V_T, V_T9 in uV
     return v, abs(v[2] - v[0]) / lsb_uv, abs(v[3] - v[1]) / lsb_uv, edge[2], edge[3]
 
 

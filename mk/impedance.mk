@@ -10,7 +10,7 @@
 
 IMPEDANCE_SAVED_GOAL := $(.DEFAULT_GOAL)
 
-IMPEDANCE_CORNERS ?= tt ff_hot
+IMPEDANCE_CORNERS ?= tt ss_cold ff_hot
 IMPEDANCE_RSRC    ?= 0.5 200
 IMPEDANCE_CASES   := $(foreach c,$(IMPEDANCE_CORNERS),$(foreach r,$(IMPEDANCE_RSRC),$(c)-$(r)))
 IMPEDANCE_LOGS    := build/impedance

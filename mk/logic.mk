@@ -63,7 +63,7 @@ logic-smoke: cosim tester
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb.vvp > $(LOGIC_SMOKE_DIR)/tester_tb.log 2>&1
 	$(IVERILOG) -g2012 -I tests/logic_smoke -P tester_tb.E9=3.0 -P tester_tb.EXP_EDGE=4 -P tester_tb.W1=4 \
-	  -P tester_tb.W2=52 -P tester_tb.W3=35 -P tester_tb.W4=52 \
+	  -P tester_tb.W2=52 -P tester_tb.W3=34 -P tester_tb.W4=52 \
 	  -o $(LOGIC_SMOKE_DIR)/tester_tb_edge.vvp tests/logic_smoke/tester_tb.sv \
 	  benches/tester/bulrush_tester.sv rtl/bulrush_seq.sv
 	$(VVP) -n $(LOGIC_SMOKE_DIR)/tester_tb_edge.vvp > $(LOGIC_SMOKE_DIR)/tester_tb_edge.log 2>&1

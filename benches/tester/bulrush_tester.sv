@@ -19,15 +19,17 @@ module bulrush_tester (
     output logic signed [11:0] word
 );
 
-  // Searches bisect to 1/16 LSB (one word), each in a window placed by a coarse first step.
+  // Searches bisect to 1/8 LSB (two words; the DAC word stays LSB/16), each in a window placed
+  // by a coarse first step. 1/8 LSB because the thresholds moved by one 1/16 LSB word between
+  // CI's numerics and tight ones: a finer step resolves nothing the numerics hold.
   // Normal mode: two conversions at +4 LSB above 0 V and above VREF/2 give codes c0 and c1;
-  // each transition is then searched +-1 LSB about its estimate (5 conversions). Test frames:
+  // each transition is then searched +-1 LSB about its estimate (4 conversions). Test frames:
   // +-2 LSB about the normal-mode transition of the same DAC state (V_T about V_N, V_T9 about
-  // V_N2), 6 frames; a transition outside leaves a lower bound above the rows' 1 LSB.
+  // V_N2), 5 frames; a transition outside leaves a lower bound above the rows' 1 LSB.
   localparam logic signed [11:0] W_N = 12'sd16;  // half window, normal mode (words)
   localparam logic signed [11:0] W_F = 12'sd32;  // half window, test frames
-  localparam logic [2:0] N_N = 3'd5;  // 32 / 2^5 = 1 word
-  localparam logic [2:0] N_F = 3'd6;  // 64 / 2^6 = 1 word
+  localparam logic [2:0] N_N = 3'd4;  // 32 / 2^4 = 2 words
+  localparam logic [2:0] N_F = 3'd5;  // 64 / 2^5 = 2 words
   localparam int W_C = 64;  // coarse point: +4 LSB
   // States shifted in, first bit (cap 9 DP) at bit 19; per cap DP then DN.
   localparam logic [19:0] S_CARRY = 20'b10_01_01_01_01_01_01_01_01_01;  // cap 9 +1, 8..0 -1
@@ -40,7 +42,8 @@ module bulrush_tester (
     T_NBIS,    // normal-mode bisection, one conversion a step
     T_SHIFT,   // shifting a test state in
     T_FRAME,   // test-frame bisection, one 5-clock frame a step
-    T_REP,     // reports: each phase's word = lo with its sel and edge flag, rep high a clock
+    T_REP,     // reports: each phase's word = lo (the transition within 2 words above), with
+               // its sel and edge flag, rep high a clock
     T_DONE
   } tstate_t;
 

@@ -2,10 +2,11 @@
 * (bulrush_cosim.so) and an ideal input DAC, vd = sel*VREF/2 + word*LSB/16, around the same
 * ideal stand-in analog as seq_convert, with two known errors so that each phase has its own
 * answer: comparator offset vos = +0.3 LSB and cap 9 heavy by e = 0.5 unit (0.5 LSB).
-* Expected words (lo, in LSB/16): phase 1 (511 -> 512, sel 0): floor(16 vos) = 4;
-* phase 2 (767 -> 768, sel 1): floor(16 (vos + e)) = 12; phase 3 (major carry, DAC sum e,
-* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; no edge flag, fail low; fin at falling edge 255.
-* Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 167):
+* The tester bisects to 1/8 LSB (two words); here every window starts on an even word, so
+* expected words (lo, in LSB/16): phase 1 (511 -> 512, sel 0): 2 floor(8 vos) = 4;
+* phase 2 (767 -> 768, sel 1): 2 floor(8 (vos + e)) = 12; phase 3 (major carry, DAC sum e,
+* sel 0): 12; phase 4 (cap 9 alone, sel 1): 12; no edge flag, fail low; fin at falling edge 221.
+* Also checked: the first frame of phase 3 (t1 at the rising edge after falling edge 143):
 * smp falls at t3, the state reaches the caps at t4, cmp_clk fires from f4 to t5, sdo is 0 at t1
 * (the last bit shifted out of the register, cleared by reset) and holds the frame's decision (0)
 * after t5. The logic bench (tests/logic) times sdo's edges.
@@ -64,7 +65,7 @@ bcap vcaps 0 v = v(a_dp9)+v(a_dp8)+v(a_dp7)+v(a_dp6)+v(a_dp5)+v(a_dp4)+v(a_dp3)+
 set num_threads = 1
 save vword vcaps a_sel a_rep a_fin a_fail a_edge a_smp a_cmpclk a_dp9 a_sdo
 let tc = 1/12e6
-let tend = 256*tc
+let tend = 222*tc
 tran 0.1n $&tend
 let nfail = 0
 * the four reports: word and sel at the middle of each rep pulse
@@ -89,21 +90,21 @@ while k < 4
   end
   let k = k + 1
 end
-* fin at falling edge 255 (d_cosim and bridge delays 1 ns), fail and edge never
+* fin at falling edge 221 (d_cosim and bridge delays 1 ns), fail and edge never
 meas tran tfin when v(a_fin) = 0.9 rise = 1
-let dfin = (tfin - 255*tc)/1n
+let dfin = (tfin - 221*tc)/1n
 meas tran failmax max v(a_fail)
 meas tran edgemax max v(a_edge)
-echo fin rises $&dfin ns after falling edge 255
+echo fin rises $&dfin ns after falling edge 221
 if dfin < 0 | dfin > 5 | failmax > 0.9 | edgemax > 0.9
   echo FAIL fin or fail
   let nfail = nfail + 1
 end
-* first frame of phase 3: t1 at 167.5 tc
-let tf1 = 167.5*tc
-let tf3 = 169.5*tc
-let tf4 = 170.5*tc
-let tf5 = 171.5*tc
+* first frame of phase 3: t1 at 143.5 tc
+let tf1 = 143.5*tc
+let tf3 = 145.5*tc
+let tf4 = 146.5*tc
+let tf5 = 147.5*tc
 meas tran t_smpup when v(a_smp) = 0.9 rise = 1 from = $&tf1
 meas tran t_smpdn when v(a_smp) = 0.9 fall = 1 from = $&tf1
 meas tran t_dp9 when v(a_dp9) = 0.9 rise = 1 from = $&tf1

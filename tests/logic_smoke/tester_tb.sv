@@ -1,7 +1,7 @@
 // tester_tb: Icarus smoke bench of bulrush_tester driving bulrush_seq, ideal stand-in analog
 // with comparator offset vos and cap 9 heavy by e9 units (as tests/logic_smoke/tester_run.sp).
 // Run twice: nominal (vos = 0.3 LSB, e9 = 0.5: words 4, 12, 12, 12, no edge flag) and with cap 9
-// heavy by 3 units (words 4, 52, 35, 52: the major-carry search ends on its +-2 LSB window's
+// heavy by 3 units (words 4, 52, 34, 52: the major-carry search ends on its +-2 LSB window's
 // edge, flagged in phase 3's report only). Also checks that smp never falls on an edge where
 // dp/dn move (design review R1). Prints smoke_failures = N.
 `timescale 1ns / 1ps
@@ -13,7 +13,7 @@ module tester_tb;
   parameter real E9 = 0.5;
   parameter int EXP_EDGE = 0;  // bit p-1: phase p's search ends on its window's edge
   parameter int W1 = 4, W2 = 12, W3 = 12, W4 = 12;
-  localparam int NFIN = 255;  // falling edge at which the tester raises fin
+  localparam int NFIN = 221;  // falling edge at which the tester raises fin
 
   logic clk = 1'b0;
   logic cmp = 1'b0, rdy = 1'b0;

@@ -45,8 +45,17 @@ wake 5.2, power 3.2, flow 2.3, comparator_offset 2.1, the rest 4.2. `make test`:
 time (23.9 min) and 9341 s (155.7 min) of user CPU: within the 25-minute wall time and the
 180-minute ceiling, **over the 130-minute budget by 26 minutes**.
 
-**Left.** Over the 130-minute budget. The next cuts in
-order of size: the test-mode search to 1/8 LSB (two conversions and two frames a run, about 8 min;
-its thresholds agreed to 1/16 LSB between CI's and tight numerics, so this is a choice, not a
-need), and the kickback bench's cases at the three sources in one run sharing the array's
-operating point (no saving in matrix size; not tried).
+**The test-mode search to 1/8 LSB** (after bef50a1; note *Test-mode bench: searches that ran off
+their window on the extracted array*, third cut): two conversions and two frames fewer a run, 221
+clocks in place of 255. One run at tt, alone among this session's runs (other sessions' runs on
+the machine), `/usr/bin/time signoff sim signoff/bulrush.toml testmode --corner tt --samples 0`:
+376.6 s of user CPU with the 1/16 LSB tester (build/signoff/cpu_tm_old), 304.9 s with the 1/8 LSB
+tester (build/signoff/cpu_tm_new), 71.7 s (19 %) less; about 9.5 CPU minutes over CI's eight runs
+at that rate. Not yet measured in a CI run. The thresholds had moved by one 1/16 LSB word between
+CI's and tight numerics (note *Convergence of the whole-converter benches*), so the last word
+resolved nothing.
+
+**Left.** Over the 130-minute budget by about 16 minutes if the cut above saves in CI what it
+saved alone (155.7 - 9.5 min). The next cut in order of size: the kickback bench's cases at the
+three sources in one run sharing the array's operating point (no saving in matrix size; not
+tried).

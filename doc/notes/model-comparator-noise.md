@@ -71,3 +71,55 @@ under the bench's plausibility bound of 1. With the lvt cross-coupled PMOS the w
 at ff_hot, so the gain there is below one and the reset kT/C is referred up, not down; the bound
 is now 0.5 (a misread window's end). `signoff sim signoff/bulrush.toml model --corner ff_hot --out
 build/signoff/lead_model_ff` (2026-12-24): sndr 56.34 dB, every model row met.
+
+## The window's end and the reset gain (design review G4)
+
+**Seen.** The window ended where mean(XP, XN) crossed VDD/4, and the reset kT/C of XP, XN was
+referred to the input by V(XP) - V(XN) read there: 0.91 at ff_hot, under the bound of 1, which
+had been lowered to 0.5 to let the run through; 864 of the 941 uV total. A transient of one
+decision at ff_hot (0.5 mV input, waveform written every 2 ps, `build/noisedev`) showed why:
+V(XP) - V(XN) first swings to -0.8 times the input (the reset's release and the pair's turn-on
+kick DP below VSS by 0.28 V, unevenly with the input) and crosses zero at 25.21 ns; from there it
+grows with a local time constant of 60 ps falling to 48.7 ps, the regeneration's own. The VDD/4
+crossing (25.225 ns) lies just after that zero crossing, so the gain read there is the tail of a
+sign change, not the gain that the reset charge meets.
+
+**Cause.** With the lvt cross-coupled PMOS this latch regenerates as soon as they conduct, before
+the NMOS pair does, and the gain to XP, XN at any one instant near the onset is not what the
+reset charge sees: that charge is on XP, XN when the reset lets go and is carried by the same
+dynamics as the input from then on.
+
+**Fix.** Two changes in the model bench (benches/model_cmp.sp, benches/model_inject.sp,
+benches/model_cnode.sp, model/model_bench.py):
+- the window ends at the onset of regeneration read off the waveform: the earliest time from
+  which V(XP) - V(XN) has the decision's sign and grows with a local time constant within twice
+  the regeneration's (fitted where it is 10 to 1000 times the input);
+- each reset node pair's kT/C is referred to the input by a gain found by charge injection: a
+  charge of +q on one node and -q on the other (1 mV each) placed 2 ps after CKB falls through
+  0.1 VDD, and the input that cancels it bisected in 14 steps over +-5 mV. XP, XN and now also
+  the pair's drains DP, DN, which the reset NMOS leave with kT/C too. The bench fails when the gain
+  to XP, XN is under 1.
+
+**Second method.** `make noise-check` (mk/records.mk, model/noise_check.py): the comparator in
+one transient of 800 decisions with the input alternating +-V (V the model's figure), each side
+of the pair given a seeded drain-current noise source of the density that .noise gives (white,
+sampled every 4 ps), and the reset charges of XP/XN and DP/DN placed as seeded Gaussian charges
+as the reset lets go; sigma from the fractions of OUTP = 1 at +V and at -V.
+
+**Figures at ff_hot** (the schematic comparator; the model bench run by hand on the header and
+netlist of `signoff sim signoff/bulrush.toml model --corner ff_hot --out
+build/signoff/lead_model_ff`, 2026-12-24, in build/noisedev/mff, then `python3
+model/noise_check.py build/noisedev/mff`):
+
+| | before (VDD/4, read gain) | now |
+|---|---|---|
+| T_int (ns) | 0.150 | 0.135 (tau of regeneration 48.7 ps) |
+| pair, .noise (uV) | 374 | 388 |
+| gain to XP - XN, reset kT/C of XP, XN at the input | 0.91, 864 uV | 2.34 (charge injection), 334 uV |
+| gain to DP - DN, reset kT/C of DP, DN at the input | not counted | 12.5, 95 uV |
+| the model's decision noise | 941 uV | 521 uV |
+| worst SNDR over 20 draws | 56.34 dB | 58.84 dB |
+| second method (800 decisions) | | 540 uV, 95 % interval 488 to 605 uV |
+
+The two methods agree within 4 %. Neither counts the latch's own noise during regeneration. The
+figures on the drawn comparator are in the section below once `make noise-check` has run on it.

@@ -126,7 +126,60 @@ the same from 0.5 to 200 ohm; at ff_hot only the end codes move by one, and each
 endpoint fit by about half an LSB (design note *Comparator kickback turned into a differential
 error by the switches*): the ten codes between them do not move. Zero code 511 in every run.
 
-**Not run** at the ends of the source range: ss_cold linearity, mismatch samples, the wake,
-power, powerdown and test-mode benches, and the crossings. The kickback balance is that of the
-committed comparator: a comparator with a larger input pair (more kick) needs the kickback bench
-and the threshold search again.
+**Not run** at the ends of the source range in these runs: ss_cold linearity and the test-mode
+bench (both run since: next section), mismatch samples, the wake, power and powerdown benches,
+and the crossings. The kickback balance is that of the committed comparator: a comparator with a
+larger input pair (more kick) needs the kickback bench and the threshold search again.
+
+## Test mode and linearity from 0.5 and 200 ohm at three corners
+
+**Ran:** VREF and VCM each behind 0.5 ohm and behind 200 ohm (the ends of the accepted range;
+50 ohm is CI's), at tt, ss_cold and ff_hot, nominal (no mismatch samples): the test-mode bench
+with the 1/8 LSB tester (note *Test-mode bench: searches that ran off their window on the
+extracted array*, third cut) and the linearity bench. Twelve runs, 2026-12-24 23:56 to
+2026-12-25 00:36 UTC, two at once, all on one netlist: the array extracted from its layout as
+committed in ab57705, the bootstrap switch drawn and extracted (capacitance only, its layout as
+committed in ab57705, listed in the working configuration then), the switch cell and comparator
+as committed in ab57705 (schematics; the comparator's change there is in comments only).
+
+Test mode, `signoff sim signoff/bulrush.toml testmode --corner C --samples 0 --at rsrc=R --out
+build/signoff/imp_tm_C_rR` (the two tt runs through build/cpu/set2.toml, the same configuration
+with the array and bootstrap GDS held in build/cpu/layout, since the array's layout was being
+changed in the working tree; their netlist equals the other runs'). Thresholds in mV, figures in
+LSB (rows testmode_carry and cap9_err, at most 1):
+
+| corner, source | V_N | V_N2 | V_T | V_T9 | carry_err_lsb | cap9_err_lsb | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt, 0.5 ohm | 0.1465 | 571.7285 | 0.1465 | 571.7285 | 0 | 0 | 298 |
+| tt, 200 ohm | 0.1465 | 571.7285 | 0.1465 | 571.7285 | 0 | 0 | 285 |
+| ss_cold, 0.5 ohm | 0 | 575.6835 | 0 | 575.9765 | 0 | 0.125 | 342 |
+| ss_cold, 200 ohm | 0 | 575.9765 | 0 | 575.9765 | 0 | 0 | 282 |
+| ff_hot, 0.5 ohm | 0.1465 | 566.4555 | 0.1465 | 566.4555 | 0 | 0 | 271 |
+| ff_hot, 200 ohm | 0.1465 | 566.7485 | 0.1465 | 566.7485 | 0 | 0 | 301 |
+
+No search ended on its window's edge; every run finished with no missed eoc. From 200 ohm every
+threshold equals the 50 ohm run's at the same corner (build/signoff/cpu_tm_C, bootstrap still
+schematic); from 0.5 ohm the VREF/2 transition in normal mode lies one search step (1/8 LSB,
+0.29 mV) lower at ss_cold and ff_hot, and at ff_hot the cap-9-alone transition with it.
+
+Linearity, `make impedance` (IMPEDANCE_CORNERS now tt ss_cold ff_hot by default, IMPEDANCE_RSRC
+0.5 200; 2026-12-25 00:10 to 00:25 UTC, 15.4 min of wall time, 30.2 CPU minutes for the six
+runs; folders build/signoff/impedance_C_rR). gain_err_pct is the least-squares line's, as the
+post-processing printed it then, with the end-point line's beside it:
+
+| corner, source | max_err_lsb | gain_err_pct | end-point gain % | codes, inputs 1..11 |
+|---|---|---|---|---|
+| tt, 0.5 ohm | 0.405 | 4.973 | 4.995 | 28 898 221 705 414 512 609 318 802 125 995 |
+| tt, 200 ohm | 0.405 | 4.973 | 4.995 | the same |
+| ss_cold, 0.5 ohm | 0.796 | 4.243 | 4.126 | 32 896 223 704 415 512 608 319 800 127 991 |
+| ss_cold, 200 ohm | 0.592 | 4.164 | 4.126 | the same but input 2 at 895, input 10 at 128 |
+| ff_hot, 0.5 ohm | 0.577 | 5.890 | 5.863 | 24 902 219 707 413 512 609 316 804 121 999 |
+| ff_hot, 200 ohm | 0.577 | 5.890 | 5.863 | the same |
+
+Zero code 511 in every run; every run met dc_linearity (at most 2 LSB) and gain_error (at most
+6 %). At tt and ff_hot the codes are the same from 0.5 and 200 ohm. At ss_cold the inputs at
++-0.72 of full scale read one code further from mid-scale from 0.5 ohm (+-0.80 LSB of error
+against +-0.20 from 200 ohm); the end codes, and so the end-point line, do not move.
+
+**Still not run** at the ends of the source range: mismatch samples, the wake, power and
+powerdown benches, and the crossings.

@@ -52,6 +52,46 @@ build/signoff/lead_tm1 with the 293-clock first cut, build/signoff/lead_tm2 with
 tester): V_N 0.0732 mV, V_N2 572.39 mV, V_T 0.0732 mV, V_T9 572.53 mV in both, carry_err_lsb
 0, cap9_err_lsb 0.063, the same words as the run at reltol 1e-4 with the old tester
 (build/converge/tight_testmode_tt, 600 s of CPU against 300 s for the new tester at CI's
-settings, under the same load). The thresholds of all three corners agreed to the word between
-the two numerics (`make converge`, note *Convergence of the whole-converter benches*), so the
-search stays at 1/16 LSB.
+settings, under the same load). The convergence record (`make converge`, note *Convergence of
+the whole-converter benches*) then found one threshold moving by one word (1/16 LSB) between
+CI's numerics and reltol 1e-4: V_N2 at tt and V_N at ff_hot (none at ss_cold), moving
+cap9_err_lsb and carry_err_lsb by 0.063 LSB. The last word resolves nothing the numerics hold:
+third cut below.
+
+## Third cut: the search to 1/8 LSB (CI's CPU time)
+
+**Seen.** CI's `make test` stayed over its 130-minute CPU budget (155.7 min in the clean-clone
+run of bef50a1; note *CI's CPU time by bench*), the test-mode bench its largest share (56.7 min).
+Its last bisection step bought nothing: the convergence record moved one threshold by that one
+word (1/16 LSB) between CI's numerics and reltol 1e-4 at tt and ff_hot.
+
+**Fix.** The tester stops each bisection at 1/8 LSB (two words; the DAC word stays LSB/16): the
+two normal-mode searches take four conversions in place of five in the same +-1 LSB windows, the
+two test-frame searches five frames in place of six in the same +-2 LSB windows. The coarse
+first step, the windows and the edge handling are unchanged: a normal-mode search ending on its
+edge voids the run; a test-frame search ending on its edge prints the window's last step as a
+failing lower bound (1.875 LSB or more). benches/testmode_post.py takes each transition half the
+final step, LSB/16, above the reported word (was LSB/32). 221 clocks a run in place of 255: ten
+conversions and ten frames. The deck stops at 222 clocks (reports at falling edges 214 to 220,
+fin at 221); the smoke benches follow (fin at falling edge 221; phase 3's first frame after
+falling edge 143; in the edge case phase 3 reports word 34, the window's last step, in place of
+35). The converter and the rows are unchanged.
+
+**Runs** (2026-12-24, nominal, `signoff sim signoff/bulrush.toml testmode --corner C --samples 0
+--out build/signoff/F`, the CPU from `/usr/bin/time`, other sessions' runs on the machine; the two
+tt runs one after the other with no other run of this work, ss_cold and ff_hot together; the
+array extracted as committed in 3904515, the other cells' schematics):
+
+| corner | tester | V_N | V_N2 | V_T | V_T9 (mV) | carry_err_lsb | cap9_err_lsb | CPU s | F |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1/16 LSB (255 clocks) | 0.0732 | 571.655 | 0.0732 | 571.802 | 0 | 0.063 | 376.6 | cpu_tm_old |
+| tt | 1/8 LSB (221 clocks) | 0.1465 | 571.728 | 0.1465 | 571.728 | 0 | 0 | 304.9 | cpu_tm_new |
+| ss_cold | 1/8 LSB | 0 | 575.98 | 0 | 575.98 | 0 | 0 | 287.9 | cpu_tm_ss_cold |
+| ff_hot | 1/8 LSB | 0.1465 | 566.75 | 0.1465 | 566.75 | 0 | 0 | 291.0 | cpu_tm_ff_hot |
+
+The 1/16 LSB run's figures are from its own results file through the former script (the run's
+own post-processing read the new script, edited while it ran, and printed every threshold 1/32
+LSB higher; the differences are the same). Both tt runs found the same words for V_N, V_N2 and
+V_T; V_T9 lay one 1/16 LSB word above V_N2 in the finer search and in the same 1/8 LSB step in
+the coarser. A run costs 71.7 s of CPU less at tt (19 %), about 9.5 CPU minutes over CI's eight
+runs at that rate.
