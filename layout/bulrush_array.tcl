@@ -15,18 +15,21 @@
 # facing each other, and no plate looks across at the other side's top plate.
 # Wiring: top plate = the generator's capm and its met4 patch, which rises past the capm (mimcc
 # does not stack) and joins the next unit's patch: one met4 line a column, over the units' own
-# plates. Each unit also has a via4 and a met5 pad; from the top row's pad a met5 strip crosses
-# the top dummy row to the TOPP bus (met5), or drops to met4 and passes under it to the TOPN bus
-# (met4). Bottom plate = met3: via2 to a met2 stub (the same in every unit), via1 to its group's
-# met1 track under the column; the tracks leave through the bottom dummy row to 20 met2 buses
-# BPk/BNk. Magic puts the MiM contact below met3 in its stack and couples every lower route near
-# it to the top plate (2 to 6 aF a unit passed; design note doc/notes/array-layout.md). So a
-# group's track capacitance follows its track length: the floorplan gives each column just two
-# tracks, cap 9's and its group's, both about two rows long a unit and 0.4 um either side of the
-# contact's centre, under the edges of the met4 riser. The small groups' tracks (long per unit)
-# lie from the via2 out to the plate's edge, away from the riser, so that with no shield in the
-# gaps between rows they still see little of the top plate. No met2 shields: on VSS under the row gaps they were
-# over half of each bottom plate's capacitance to ground (design note).
+# plates. Only the top row's units have a via4 and a met5 pad (a pad in every unit joined nothing
+# the risers do not, and carried 56 fF of the TOPP-TOPN coupling across the P|N column gaps:
+# design note); from the top row's pad a met5 strip crosses the
+# top dummy row to the TOPP bus (met5), or drops through met4 to met3 and passes under it to the
+# TOPN bus (met4), 2 um above the TOPP bus. Bottom plate = met3: via2 to a met2 stub (the same in
+# every unit), via1 to its group's met1 track under the column; the tracks leave through the bottom
+# dummy row to 20 met2 buses BPk/BNk. Magic puts the MiM contact below met3 in its stack and
+# couples every lower route near it to the top plate (2 to 6 aF a unit passed; design note
+# doc/notes/array-layout.md). So a group's track capacitance follows its track length: the
+# floorplan gives each column just two tracks, cap 9's and its group's, both about two rows long a
+# unit and 0.4 um either side of the contact's centre, under the edges of the met4 riser. The small
+# groups' tracks (long per unit) lie from the via2 out to the plate's edge, away from the riser, so
+# that with no shield in the gaps between rows they still see little of the top plate. No met2
+# shields: on VSS under the row gaps they were over half of each bottom plate's capacitance to
+# ground (design note).
 
 set PX 5.2                ;# site pitch in x (um): met3 plate 3.96 + capm.11 space to the next capm
 set PY 5.1                ;# site pitch in y: met3 plate 3.9 (room for the via4 above the capm) + 1.2 (capm.11)
@@ -72,8 +75,8 @@ proc srect {layer x0 f a b y0 y1} {
     rect $layer [expr {$x0 + min($s * $a, $s * $b)}] $y0 [expr {$x0 + max($s * $a, $s * $b)}] $y1
 }
 
-# --- unit cell: the kit's generator, met4 riser, via4 and met5 pad on its top plate, via2 and a
-# met2 stub on its bottom plate
+# --- unit cell: the kit's generator, met4 riser on its top plate, via2 and a met2 stub on its
+# bottom plate (the top row's via4 and met5 pad are drawn in the top cell)
 set dev [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 2.1 l 2.1}]
 load bulrush_array_unit -silent
 box values 0 0 0 0
@@ -83,8 +86,6 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw $dev
 # next row
 rect m3 -1.98 1.2 1.98 2.65
 rect m4 -1.32 0.8 -0.14 3.9             ;# up to 0.345 under the next unit's patch: a joint closes it
-rect via4 -1.32 1.26 -0.14 2.44
-rect m5 -1.63 0.7 0.17 3.0               ;# 4.1 um2 (met5.4)
 rect via2 0.56 -0.14 0.84 0.14          ;# on the plate's met3 beside the capm (capm.8)
 rect m2 -1.33 -0.14 2.07 0.14           ;# stub across every track position (the same in every unit)
 
@@ -112,6 +113,10 @@ for {set c 0} {$c < $N} {incr c} {
         }
         getcell bulrush_array_unit $orient child 0 0
         if {$r < $N - 2} {srect m4 $x0 $f -1.32 -0.14 [expr {$y0 + 3.8}] [expr {$y0 + 4.3}]}
+        if {$r == $N - 2} {                  ;# the top row: via4 and met5 pad (4.1 um2, met5.4)
+            srect via4 $x0 $f -1.32 -0.14 [expr {$y0 + 1.26}] [expr {$y0 + 2.44}]
+            srect m5 $x0 $f -1.63 0.17 [expr {$y0 + 0.7}] [expr {$y0 + 3.0}]
+        }
         lassign [column [expr {$c - 1}]] side u
         set k [group $u [expr {$r - 1}]]
         set tx [expr {$x0 + ($f ? -1 : 1) * [dict get $TRK $k]}]
@@ -153,11 +158,15 @@ foreach name $order {
     rect m2 $bx0 [expr {$y - 0.15}] $bx1 [expr {$y + 0.15}]
 }
 
-# top plates: from each column's top unit a met5 strip; N strips turn to met4 above the top dummy row
+# top plates: from each column's top unit a met5 strip; N strips drop to met3 above the top dummy
+# row (via4 on via3) and rise into the TOPN bus. TOPP-TOPN coupling here (design note, extracted
+# variants): the buses 0.5 um apart gave 8.9 fF and the N strips' met4 under the TOPP bus 8.6 fF;
+# 2 um apart and met3 under met5 leave 2.3 and 4.4. VSS lines between the buses or over the
+# crossings cost each plate more to ground than they saved (C_ground + 2 C_TOPP-TOPN).
 set yt [expr {($N - 1) * $PY}]
 set yv [expr {$yt + 4.5}]               ;# via4 of the N strips, clear of the dummies' met4 (to yt + 3.9)
 set yp [expr {$yv + 3.0}]               ;# TOPP bus (met5), 2 um
-set yn [expr {$yp + 2.5}]               ;# TOPN bus (met4), 2 um
+set yn [expr {$yp + 4.0}]               ;# TOPN bus (met4), 2 um, 2 um clear of the TOPP bus
 set ys [expr {($N - 2) * $PY + 0.7}]    ;# the top row's met5 pad
 for {set c 1} {$c < $N - 1} {incr c} {
     set x [expr {$c * $PX}]
@@ -168,7 +177,10 @@ for {set c 1} {$c < $N - 1} {incr c} {
     } else {
         srect m5 $x $f -1.63 0.17 $ys [expr {$yv + 1.3}]
         srect via4 $x $f -1.32 -0.14 $yv [expr {$yv + 1.18}]
-        srect m4 $x $f -1.32 -0.14 $yv [expr {$yn + 2.0}]
+        srect m4 $x $f -1.32 -0.14 $yv [expr {$yv + 1.18}]
+        srect via3 $x $f -1.13 -0.33 [expr {$yv + 0.19}] [expr {$yv + 0.99}]   ;# under the via4
+        srect m3 $x $f -1.13 -0.33 [expr {$yv + 0.19}] [expr {$yn + 1.0}]      ;# 0.8 wide, under the TOPP bus
+        srect via3 $x $f -1.13 -0.33 [expr {$yn + 0.2}] [expr {$yn + 1.0}]
     }
 }
 set tx0 [expr {$PX - 1.63}]

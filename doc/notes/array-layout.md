@@ -78,3 +78,52 @@ against 0.805 LSB), but the margin of the +-0.9 FS inputs to codes 0 and 1023 is
 - **Left.** The couplings between groups fell by a fifth, not by half: what remains is the two
   tracks, the stubs and the plates facing across the row and P-N column gaps, which only a
   larger pitch or other track routing would cut.
+
+## TOPP-TOPN coupling and shields (2026-12-25)
+- **Seen.** The converter's gain error stood at 5.89 % at ff_hot (limit 6 %). The extraction
+  (`signoff extract signoff/bulrush_array.toml bulrush_array`) put 97.0 fF from TOPP to ground
+  (35.3 VSS, 61.7 substrate), 85.6 fF from TOPN (22.0, 63.6) and 78.0 fF between them. For a
+  differential step each plate's load besides its units is C_ground + 2 C_TOPP-TOPN: 253.0 fF
+  (P), 241.6 fF (N).
+- **Where.** Extracted variants of the script, C only, with the strips cut from the top row's pads
+  and from the buses and every piece labelled: 56.1 fF inside the array, across the P|N column
+  gaps (met5 pads 4.9 um apart, met4 risers 5.5 um apart, the two bottom-plate via3 strips
+  between them); 8.9 fF between the buses (TOPP met5 and TOPN met4, 0.5 um apart in plan);
+  8.6 fF where the N strips' met4 passed under the TOPP bus; 3.6 fF between the met5 strips over
+  the top dummy row.
+- **Shields tried** (each joined to the VSS ring; C_ground + 2 C_TOPP-TOPN per plate):
+  - met4 line, 0.68 um, in each P|N gap, 0.3 um from the via3 strips: the gap coupling fell from
+    56 to 34 fF, ground rose 41 fF a plate: 3.3 fF less a plate, and the bottom plates' load to
+    ground rose from 518 to 714 fF (P; BP9 242 to 338). Not kept.
+  - met5 line, 1.6 um, in each P|N gap, 1.6 um from the pads: the gap coupling fell to 22 fF,
+    ground rose 104 fF a plate: 34 fF more. With the met4 line as well: no coupling left, 24 fF more.
+  - met4 line between the two buses: 2.7 fF (P) and 6.8 fF (N) more. met4 patches on VSS over
+    the N strips' crossing under TOPP: 4.4 and 4.9 fF more.
+  - A shield sits between the two plates, so each plate sees it at less than half their
+    distance and gains about twice the coupling it loses, which is what 2 C_TOPP-TOPN saves: a
+    line in the middle breaks even at best, and one near the bottom plates loads them too.
+- **Fix.** Distance in place of shields, outside the array: the TOPN bus 2 um clear of the TOPP
+  bus (was 0.5 um), and the N strips drop from met5 to met3 at their via4 (via3 below it), pass
+  under the TOPP bus in met3, 0.8 um wide, and rise into the TOPN bus. Left: buses 2.3 fF, N
+  strips under TOPP 4.4 fF. The units, the tracks and the buses' order are unchanged; the array
+  grows by 1.5 um in height (34,336 um2, was 34,073).
+- **Figures** (`signoff run signoff/bulrush_array.toml`, 2026-12-25 00:30 UTC, SIGNOFF PASS: DRC
+  zero in KLayout and Magic, LVS 1024 devices and 23 ports, planted fault caught): TOPP to
+  ground 97.2 fF, TOPN 91.2, TOPP-TOPN 66.7; C_ground + 2 C_TOPP-TOPN 230.6 (P), 224.7 (N), was
+  253.0 and 241.6. array_weight_err 0.0272 (tt), 0.0229 (ss_cold), 0.0330 (ff_hot) LSB, as
+  before; top_par_ff 173.9 (was 184.9), atten_pct at tt 4.15 (was 4.51). The bottom plates'
+  parasitics are unchanged. Converter (`signoff sim signoff/bulrush.toml linearity --corner
+  ff_hot --samples 0 --out build/signoff/shield_lin_ff`, 00:35 UTC): gain_err_pct 5.427 (was
+  5.89), max_err_lsb 0.027 (was 0.577; eleven integer codes against an endpoint fit, so this
+  figure moves by up to half an LSB with the gain alone). `doc/bulrush_array.png` redrawn by
+  `scripts/layout_png.py` from this build.
+- **Then (taken).** The 56 fF across the P|N gaps came mostly from the met5 pad in every unit,
+  which joined nothing that the met4 risers do not. The via4 and met5 pad are now drawn in the
+  top row only (the unit cell keeps its met4 riser, via2 and met2 stub). `signoff run
+  signoff/bulrush_array.toml` (2026-12-25 00:52 UTC): SIGNOFF PASS (DRC zero in KLayout and
+  Magic, LVS, the planted fault caught), 34,336 um2; TOPP to ground 32.4 fF to VSS plus the
+  substrate's share, TOPP-TOPN 33.3 fF (`signoff extract signoff/bulrush_array.toml
+  bulrush_array`: C_ground + 2 C_TOPP-TOPN 149.8 fF for TOPP and 149.9 fF for TOPN in the
+  scratch run of the same script, build/shield/nopad), the two plates equal;
+  array_weight_err 0.0166 (tt), 0.0140 (ss_cold), 0.0203 (ff_hot) LSB. Converter at ff_hot on
+  this array (`--out build/signoff/shield_nopad_lin_ff`): gain_err_pct 3.63 %.
