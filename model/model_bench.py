@@ -341,7 +341,8 @@ def comparator_devices(netlist_text):
     the transient: a list a side, one name a finger where the drawn cell's extraction splits a
     device into its fingers."""
     _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
-    devs = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5]
+    # net names compared in upper case: Magic's extraction writes the labels' lower case
+    devs = [[w[0]] + [x.upper() for x in w[1:5]] + w[5:] for w in lines if w[0][0].upper() == "X" and len(w) > 5]
     tail = [w for w in devs if {w[1], w[3]} == {"S", "VDD"} and w[2] not in ("INP", "INN")]
     pairp = [w for w in devs if w[2] == "INP" and w[1] != w[3]]
     pairn = [w for w in devs if w[2] == "INN" and w[1] != w[3]]
@@ -357,8 +358,8 @@ PROBED = ("XP", "XN", "DP", "DN")
 def probe_copy(netlist_text):
     """bulrush_comparator as bulrush_comparator_probe, its reset nodes XP XN DP DN as ports."""
     ports, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
-    nets = {w for words in lines for w in words[1:] if "=" not in w}
-    if not set(PROBED) <= nets or set(PROBED) & set(ports):
+    nets = {w.upper() for words in lines for w in words[1:] if "=" not in w}
+    if not set(PROBED) <= nets or set(PROBED) & {p.upper() for p in ports}:
         raise BenchFail("bulrush_comparator: no internal nets %s to probe" % " ".join(PROBED))
     return "\n".join([".subckt bulrush_comparator_probe %s %s" % (" ".join(ports), " ".join(PROBED))]
                      + [" ".join(words) for words in lines] + [".ends bulrush_comparator_probe"])
@@ -421,13 +422,14 @@ def inject_gain(runner, netlist_text, nodes, c_pair, toff, vdd):
 def comparator_pair(netlist_text):
     """The input pair's device lines (gate on INP or INN) of bulrush_comparator."""
     _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
-    pair = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5 and w[2] in ("INP", "INN")]
-    if len(pair) != 2:
-        raise BenchFail("bulrush_comparator: expected two devices with their gate on INP/INN, found %d" % len(pair))
+    pair = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5 and w[2].upper() in ("INP", "INN")
+            and w[1].upper() != w[3].upper()]
+    if not pair or len(pair) % 2:
+        raise BenchFail("bulrush_comparator: expected as many devices with their gate on INP as on INN, found %d" % len(pair))
     out = []
     for w in pair:
         d, g, s, b, model = w[1:6]
-        if b == s:
+        if b.upper() == s.upper():
             bulk = "s"
         elif b.upper() == "VDD":
             bulk = "vdd"

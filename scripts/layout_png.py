@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Generates doc/bulrush_array.png, the picture of the drawn capacitor array, from the built GDS.
+"""Generates the pictures of the drawn cells (doc/CELL.png) from their built GDS.
 
-Usage: $PYTHON_EXE scripts/layout_png.py [build/layout/bulrush_array.gds [doc/bulrush_array.png]]
-(`make layout` first; $PYTHON_EXE is a Python with KLayout's module, klayout.lay).
+Usage: $PYTHON_EXE scripts/layout_png.py [build/layout/CELL.gds [doc/CELL.png]]
+(`make layout` first, or `make layout-png` for every drawn cell; $PYTHON_EXE is a Python with
+KLayout's module, klayout.lay). Default: the array.
 
-Shows the routing layers only, solid and stacked (met2, met1, met3, capm, met4), with met5 in
-outline on top: the met3 plates with their capm, the met4 top-plate line of each column, the
-met5 pads, strips and TOPP bus, the met4 TOPN bus, and the met2
-bottom-plate buses under the array with the met1 tracks reaching them. A 1000-pixel square
-keeps the file small.
+The array (a cell with no transistors) shows its routing layers only, solid and stacked (met2,
+met1, met3, capm, met4), with met5 in outline on top: the met3 plates with their capm, the met4
+top-plate line of each column, the met5 pads, strips and TOPP bus, the met4 TOPN bus, and the
+met2 bottom-plate buses under the array with the met1 tracks reaching them. A transistor cell
+(the comparator, the bootstrap switch) shows n-well, diffusion and poly under the same layers.
+A 1000-pixel square keeps each file small.
 """
 import os
 import sys
@@ -26,6 +28,15 @@ LAYERS = [
 ]
 
 
+# (GDS layer, datatype, name, colour, filled): the device layers, drawn under LAYERS
+DEVICE_LAYERS = [
+    (64, 20, "nwell", 0xe8e0c0, True),
+    (65, 20, "diff", 0x40c040, True),
+    (66, 20, "poly", 0xd03030, True),
+    (67, 20, "li1", 0xa080d0, True),
+]
+
+
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/bulrush_array.gds"
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/bulrush_array.png"
@@ -37,7 +48,10 @@ def main():
     view.set_config("text-visible", "false")
     view.load_layout(gds, False)
     view.clear_layers()
-    for layer, dtype, name, colour, filled in LAYERS:
+    layout = view.active_cellview().layout()
+    has_devices = layout.find_layer(66, 20) is not None and not layout.top_cell().bbox_per_layer(
+        layout.find_layer(66, 20)).empty()
+    for layer, dtype, name, colour, filled in (DEVICE_LAYERS if has_devices else []) + LAYERS:
         node = lay.LayerPropertiesNode()
         node.source = "%d/%d@1" % (layer, dtype)
         node.name = name
