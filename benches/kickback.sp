@@ -43,7 +43,9 @@ x4 p4 n4 o4 q4 clk 0 hi vref_s vcm_s vdd kick_case
 .tran 0.1n 26n 0 20p
 .control
 set num_threads=1
-save all
+* only what the measures below read (save all kept 12,000 vectors): the same points and measures at tt, 50 ohm
+save v(vdd) v(p1) v(n1) v(o1) v(x1.xcmp.xp) v(x1.xcmp.xn) v(p2) v(n2) v(o2) v(x2.xcmp.xp) v(x2.xcmp.xn)
++ v(p3) v(n3) v(o3) v(x3.xcmp.xp) v(x3.xcmp.xn) v(p4) v(n4) v(o4) v(x4.xcmp.xp) v(x4.xcmp.xn)
 run
 meas tran vdd_v find v(vdd) at=1n
 set rlist = ( 0.3 -0.3 0.3 -0.3 )

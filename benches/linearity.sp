@@ -29,6 +29,10 @@ Vx vx 0 pwl(0 {lin_x0}
 Binp vinp_s 0 V = {vcm} + 0.5*{vref}*v(vx)
 Binn vinn_s 0 V = {vcm} - 0.5*{vref}*v(vx)
 
+* KLU in place of ngspice's default Sparse 1.3 (numerics, checked): against Sparse the same time
+* points, codes and measures to the last printed digit at tt, ss_cold and ff_hot, and 13 to 25 % less
+* CPU a run (note *CI's CPU time by bench*, section *KLU in the whole-converter decks*)
+.options klu
 .tran 1n {158.5*tclk}
 .control
 set num_threads=1

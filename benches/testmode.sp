@@ -35,6 +35,10 @@ Binn vinn_s 0 V = {vcm} - 0.5*v(vd)
 
 * the tester reports each phase (rep high one clock, word = lo, the transition within two words
 * above) at falling edges 214, 216, 218 and 220, and raises fin at 221
+* KLU in place of ngspice's default Sparse 1.3 (numerics, checked): against Sparse the same words,
+* flags and measures to the last printed digit at tt, ss_cold and ff_hot, and 8 to 22 % less CPU a
+* run (note *CI's CPU time by bench*, section *KLU in the whole-converter decks*)
+.options klu
 .tran 1n {222*tclk}
 .control
 set num_threads=1

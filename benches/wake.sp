@@ -25,6 +25,10 @@ Vinp vinp_s 0 {vcm + 0.5*vref*x_wake}
 Vinn vinn_s 0 {vcm - 0.5*vref*x_wake}
 .ic v(xadc.topp)=0 v(xadc.topn)={vref} v(xadc.outp)=0 v(xadc.outn)={vdd}
 
+* KLU in place of ngspice's default Sparse 1.3 (numerics, checked): against Sparse the same codes
+* and measures to the last printed digit at tt, ss_cold and ff_hot, and 13 to 17 % less CPU a run
+* (note *CI's CPU time by bench*, section *KLU in the whole-converter decks*)
+.options klu
 .tran 1n {98.5*tclk}
 .control
 set num_threads=1

@@ -185,9 +185,16 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        three corners. Every code and figure of linearity, wake and testmode at the three corners and of power at
        tt and ss_cold agreed; power at ff_hot changed one code (594 to 593) of an input lying
        about 0.04 LSB from its code edge there, no figure moving by 0.1 LSB. CI's settings are
-       kept: tightening that deck (it runs inside the model bench at every corner and in the
-       model's planted fault) would add about 57 CPU minutes, past the 180-minute ceiling.
-       The test-mode search stays at 1/16 LSB, its thresholds equal to the word.
+       kept for it, and the move is waived (review G7): input 8 of the power deck (x = 0.15137)
+       lies about 0.04 LSB (0.1 mV) from the 593/594 edge at ff_hot, a fifth of the
+       comparator's decision noise there, so either code is a right reading; reltol 1e-4 alone
+       flips it (build/signoff/cpu_pw_r4_ff_hot). It moves gain_tr_pct by 0.011 points
+       (model_gain_agreement, limit 0.5), the transistors' VREF energy by 0.002 pJ
+       (energy_agreement under 0.1 point, limit 15 %) and the early-reset count by one with the
+       least lead unchanged at 36 ns (early_reset_order, limit 5 ns). Tightening the deck costs
+       1.8 times its CPU (334 s against 184 s) in its seven runs a CI run, about 17.5 CPU
+       minutes. The test-mode search runs to 1/8 LSB (review G6): its thresholds moved by one
+       1/16 LSB word between the two numerics.
      - ``make converge`` (design note *Convergence of the whole-converter benches*, generated
        with the run it names); rerun whenever a drawn block enters the converter benches.
    * - D3

@@ -2,21 +2,24 @@
 """Prints the README's table of results from the sign-off reports, or the datasheet's.
 
 Usage: python3 scripts/results_table.py [--corners] RUN-NAME build/signoff/bulrush/report.json \
-           [build/signoff/bulrush_array/report.json]
+           [build/signoff/bulrush_array/report.json build/signoff/bulrush_comparator/report.json \
+            build/signoff/bulrush_bootstrap/report.json]
 
 --corners prints the datasheet's table: each row's figure at tt, ss_cold and ff_hot and the
 range of its mismatch samples, read from spec/values.csv beside each report.json.
 
 One row for each row of the specification (signoff/bulrush.limits.toml), then the project's
-own rows on its block benches (signoff/bulrush.toml), then the rows of the drawn array's own
-configuration (signoff/bulrush_array.toml): its limit, the figure and where it was taken, the
-source, and whether it is met. The README's table is this script's output, pasted with the
-run's name.
+own rows on its block benches (signoff/bulrush.toml), then the rows of each drawn cell's own
+configuration (signoff/bulrush_array.toml, bulrush_comparator.toml, bulrush_bootstrap.toml): its
+limit, the figure and where it was taken, the source, and whether it is met. The README's table
+is this script's output, pasted with the run's name.
 
-Sources: the whole-converter benches and the kickback bench hold the extracted array (the
-array's layout key in signoff/bulrush.toml) with the other cells as schematic transistors; the
-comparator, bootstrap and switch benches hold one cell with bench-side loads; the array's own
-row is on its extraction alone.
+Sources: the whole-converter benches, the kickback bench and the model hold every cell that has a
+layout key in signoff/bulrush.toml as its extraction (capacitance only) and the others as
+schematic transistors; the comparator, bootstrap and switch benches hold one cell with bench-side
+loads, extracted where it is drawn; each drawn cell's own rows are on its extraction alone (with
+resistance where its configuration says so). A row measured at several values of a bench
+parameter (`at`, e.g. kick_decisions at three source resistances) shows each value at each corner.
 """
 import csv
 import json
@@ -34,19 +37,38 @@ def load(path):
         return tomllib.load(f)
 
 
+def drawn_cells():
+    """The cells with a layout key in signoff/bulrush.toml, in words: "array, comparator and bootstraps"."""
+    names = {"bulrush_array": "array", "bulrush_comparator": "comparator", "bulrush_bootstrap": "bootstraps",
+             "bulrush_dacsw": "switch cell"}
+    cells = [names.get(c["name"], c["name"]) for c in load("signoff/bulrush.toml").get("cell", []) if c.get("layout")]
+    if not cells:
+        return ""
+    return "extracted " + (cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1])
+
+
+BLOCK_CELLS = {"comparator": "bulrush_comparator", "comparator_offset": "bulrush_comparator",
+               "bootstrap": "bulrush_bootstrap", "dacsw": "bulrush_dacsw"}
+OWN_CONFIGS = {"bulrush_array": "extracted array alone", "bulrush_comparator": "extracted comparator alone (RC)",
+               "bulrush_bootstrap": "extracted bootstrap alone (RC)"}
+
+
 def source(figure, config):
     bench = figure.split(".")[0]
+    if config in OWN_CONFIGS:
+        return OWN_CONFIGS[config]
+    drawn = drawn_cells()
     if bench == "model":
-        return "model, extracted array"
+        return "model, " + drawn if drawn else "model"
     if bench == "flow":
         return "sequencer, routed (stock flow)"
     if bench in LOGIC_BENCHES:
         return "sequencer RTL"
-    if config == "bulrush_array":
-        return "extracted array alone"
     if bench in CONVERTER_BENCHES:
-        return "transistors, extracted array"
-    return "transistors (block bench)"
+        return "transistors, " + drawn if drawn else "transistors"
+    cell = BLOCK_CELLS.get(bench)
+    layouts = {c["name"] for c in load("signoff/bulrush.toml").get("cell", []) if c.get("layout")}
+    return "transistors (block bench%s)" % (", extracted cell" if cell in layouts else "")
 
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -75,7 +97,13 @@ def corner_rows(report_path, config, specs, own):
     values = corner_values(report_path)
     for s in specs:
         v = values.get(s["name"], {})
-        cells = ["%.4g" % v[c] if c in v else "-" for c in CORNERS]
+        cells = []
+        for c in CORNERS:
+            if c in v:
+                cells.append("%.4g" % v[c])
+            else:       # a row with `at`: "tt rsrc=0.5", ... each value at this corner
+                at = sorted((w.split(" ", 1)[1], x) for w, x in v.items() if w.startswith(c + " ") and "sample" not in w)
+                cells.append(" / ".join("%.4g (%s)" % (x, w) for w, x in at) if at else "-")
         samples = [x for w, x in v.items() if "sample" in w]
         cells.append("%.4g to %.4g (%d)" % (min(samples), max(samples), len(samples))
                      if samples else "-")
@@ -136,8 +164,8 @@ def main():
         if config == "bulrush":
             table(rp, config, load("signoff/bulrush.limits.toml")["spec"], False)
             table(rp, config, load("signoff/bulrush.toml").get("spec", []), True)
-        elif config == "bulrush_array":
-            table(rp, config, load("signoff/bulrush_array.toml").get("spec", []), True)
+        elif config in OWN_CONFIGS:
+            table(rp, config, load("signoff/%s.toml" % config).get("spec", []), True)
         else:
             sys.exit("results_table: no configuration named %s in signoff/" % config)
     print()

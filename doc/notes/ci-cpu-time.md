@@ -59,3 +59,75 @@ resolved nothing.
 saved alone (155.7 - 9.5 min). The next cut in order of size: the kickback bench's cases at the
 three sources in one run sharing the array's operating point (no saving in matrix size; not
 tried).
+
+## Where a whole-converter run's time goes
+
+**Linearity at tt** (`signoff sim build/cpu2/pin.toml linb --corner tt --samples 0 --out
+build/signoff/cpu2_lin_base`, the committed deck on the pinned configuration below: 270.2 s of user
+CPU; its run.sp rerun with `rusage all` in build/cpu2/prof_lin: 253.7 s). The deck expands to
+128,762 lines, read in 3.2 s. 3,330 equations, 19,474 non-zeros and 2,254 fill-ins. 36,179 time
+points: 29,857 accepted and 6,322 rejected (17 %), with 137,253 Newton iterations (3.8 a point). Of
+the transient's 251.6 s, device load takes 172.8 s (69 %), LU factor 41.9 s (17 %), solve 17.4 s (7
+%), truncation error 7.6 s (3 %), and the rest 12 s. A 90 s `perf record` of that run puts 99 % in
+ngspice itself and libm (exp and log, 7.7 %). The sequencer's d_cosim library and XSPICE's digital
+code models take under 0.1 %, so the event side costs nothing worth cutting.
+
+**Kickback at tt** (build/signoff/cpu2_kick_base, 75.5 s; rerun with `rusage all` in
+build/cpu2/prof_kick, 78.7 s). Four cases each carry an array, a switch set and a comparator, and
+the kit's device subcircuits expand to 464,711 lines. Subcircuit expansion takes 21.2 s and parsing
+12.4 s, 43 % of the run. There are 12,023 equations. The 20 ps step ceiling sets 1,313 points over
+26 ns (1 rejected). Gmin stepping settles the operating point in about 10 s (dynamic gmin stepping
+fails, true gmin stepping succeeds). The transient takes 48.0 s: load 30.0, factor 8.4, solve 4.1.
+`save all` held 12,000 vectors and 1.93 GB of resident memory, almost all of it the expanded deck.
+
+**Saved vectors.** The linearity, wake, power and power-down decks already save only what they read.
+The test-mode and power-down decks also save V(TOPP) and V(TOPN), which nothing reads. That is two
+vectors of about 3,300, and the cost was too small to measure, so those decks stand as they were.
+The kickback bench now saves the 21 vectors that its measures read, not `save all`. Runs at tt with
+VREF and VCM from 50 ohm, back to back on the same cells: build/signoff/cpu2_kick_base_r50
+(committed deck) and build/signoff/cpu2_kick_save_r50 (the cut). Both runs had the same 1,313 time
+points and printed the same measures. The cut saved no CPU (72.5 s and 72.8 s) and 80 MB of memory
+(1.93 to 1.85 GB). The 0.5 and 200 ohm cases ran with the cut too (build/signoff/cpu2_kick_save),
+but were not compared with the committed deck; the `save` list does not enter the solution.
+
+## KLU in the whole-converter decks
+
+ngspice runs Sparse 1.3 here unless a deck asks for KLU (`.options klu`). KLU changes the linear
+solver only, so it is a numerics change. It was checked as one: each deck was run back to back with
+the committed deck on one pinned configuration (a copy of the project's, with the cells' GDS copied
+under build/cpu2: the same cells.spice bar its title line), at tt, ss_cold and ff_hot with
+`--samples 0` (`signoff sim build/cpu2/pin.toml BENCH --corner C --samples 0 --out
+build/signoff/NAME`). Each pair was compared in its measure lines (ten digits), its tables and its
+post script's output. User CPU of one `signoff sim` each, the two of a pair running side by side
+(folders build/signoff/cpu2_{lin,tm,wake,pw,pd}_{base,klu}_{tt,ss,ff}):
+
+| deck | tt | ss_cold | ff_hot | results against Sparse |
+|---|---|---|---|---|
+| linearity | 270.2 -> 207.4 s (-23 %) | 253.4 -> 220.2 s (-13 %) | 258.8 -> 194.8 s (-25 %) | same; same time points |
+| testmode | 301.5 -> 236.5 s (-22 %) | 257.7 -> 237.7 s (-8 %) | 280.4 -> 219.5 s (-22 %) | same (at ss_cold 35,156 points, one fewer) |
+| wake | 85.9 -> 71.3 s (-17 %) | 84.5 -> 73.6 s (-13 %) | 81.6 -> 67.4 s (-17 %) | same (1 to 3 points fewer at tt, ff_hot) |
+| power | 197.4 -> 148.5 s (-25 %) | 190.7 -> 137.3 s (-28 %) | stopped | **differs**: e_vdd 7.0167e-11 -> 7.0175e-11, analog_uw 12.707 -> 12.708, e_cm -5.3694e-14 -> -5.2799e-14 at tt |
+| powerdown | 19.5 -> 18.3 s | 26.1 -> 19.5 s | 19.9 -> 20.2 s | **differs**: a_vdd 1.7026e-09 -> 1.7022e-09 at tt, a_ref at every corner |
+
+Linearity's tt pair is cpu2_lin_base and cpu2_lin_klu, run with other runs of this session beside
+it.
+
+In linearity, testmode and wake, every code, EOC time, word, flag and analog measure matched to its
+last printed digit, and the post scripts printed the same. Those three decks now set `.options klu`,
+and each deck's comment records the check. The power and power-down figures moved in their fourth or
+fifth digit: the solver's rounding shows in an integrated supply current. Those decks keep Sparse.
+The model bench runs benches/power.sp's own text, so it keeps Sparse too; model/model_bench.py is
+unchanged. Mismatch samples were not compared.
+
+**Expected saving in CI** (from the alone-run figures above; CI's eight-at-once runs carry
+contention): linearity's eight runs (three corners and five tt samples) about 7.9 min, test mode's
+eight about 7.9 min, wake's three 0.7 min: about 16 CPU minutes a `make test`. Not yet measured in a
+CI run.
+
+**Not cut, and why.** Relaxing the step ceiling, reltol or the integration method was not tried:
+each moves the time points themselves, and the solver alone already moved the power run's figures.
+The kickback bench's operating point (10 s) feeds the state its `.ic` starts from. Its 33 s of
+parsing is the kit's subcircuits for four converters' worth of cells. The model bench runs nothing
+twice: at tt it repeats the power bench's transient, but benches share no results. Inside the bench,
+the power run is about half the CPU, five offset decks of six instances about a third, and the block
+decks (noise part excepted: not touched) are short.
