@@ -58,11 +58,11 @@ XMAN3 ZB SN   ZD  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 XMAN4 ZD OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $
 
 * --- RDY LAG: three inverters, the first two long-channel, so RDY trails OUTP/OUTN by >= 1 ns at
-*     ff_hot (the sequencer registers OUTP on RDY's rising edge and needs setup time)
-XMD1P D1  ZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel: 1.2 ns lag at ff_hot with XMD2, 2.5 ns at ss_cold
-XMD1N D1  ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
-XMD2P D2  D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel; its gate is D1's load
-XMD2N D2  D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel
+*     ff_hot on the drawn cell (the sequencer registers OUTP on RDY's rising edge and needs setup time)
+XMD1P D1  ZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel: sets the lag with XMD2. l = 1.3: 1.23 ns at ff_hot on the schematic (2.47 at ss_cold), 2.66 ns on the first drawn cell (5.73 at ss_cold: D1, D2 6.9 fF of wiring each), 1.89 ns with the output block drawn compact (3.96 at ss_cold); l = 0.8, 0.9, 1.0 on that extraction: 1.05, 1.19, 1.34 ns at ff_hot; l = 0.95 taken
+XMD1N D1  ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, with XMD1P (l = 1.3 until the drawn cell's wiring added its own lag)
+XMD2P D2  D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel; its gate is D1's load (l = 1.3 before, as XMD1P)
+XMD2N D2  D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.95 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel (l = 1.3 before, as XMD1P)
 XMD3P RDY D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ output drive: sharp RDY edge into the bridge
 XMD3N RDY D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $
 .ends bulrush_comparator

@@ -3,7 +3,8 @@ Design review findings and where each is covered
 
 The plan's design review (*bulrush-adc: design review of the architecture*, findings R1 to R8),
 the second review of the plan (cases C1 to C3), the review of the built converter (D1 to D8) and
-the review of the plan beyond the specification (E1 and E4 so far) are kept here, one row each: the failing case,
+the review of the plan beyond the specification (E1, E3 and E4 so far) and the review of the
+repairs (G1 to G8) are kept here, one row each: the failing case,
 its severity, the fix, and the test or run that covers it. "Pending" names a part that is not
 built yet; it stands on the list ``signoff/pending`` until it is.
 
@@ -270,3 +271,83 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        converter's impedance runs and the convergence record are make targets.
      - ``.ci/run`` prints make test's wall and user CPU time; design note *CI's CPU time by
        bench*. Clean-clone CI run named in the README.
+   * - E3
+     - The leaves' rows on capacitance-only extraction with ideal sources miss their targets: a
+       systematic offset needs the wiring's resistance, a comparator fed from ideal sources
+       absorbs its own kick, Ron on a C-only extraction misses the switch's wiring.
+     - serious
+     - The drawn comparator's and bootstrap's own configurations extract with resistance; the
+       offset bench samples its inputs onto 5 pF a side and floats them before CLK; the
+       comparator's script checks its finger order (A A B B B B A A by two-finger units) and
+       stops on a wrong one.
+     - ``signoff/bulrush_comparator.toml`` (row cmp_sys_offset, at most 0.3 mV at every corner,
+       RC extraction; design note *Comparator layout: systematic offset of the drawn cell*);
+       ``signoff/bulrush_bootstrap.toml`` (row boot_ron_drawn, RC extraction; design note
+       *bootstrap layout: on-resistance on the RC extraction*).
+   * - G1
+     - The comparator's input pair is back at a size (lvt 20/0.5) that once failed the
+       linearity row; its sizing history had left its comment.
+     - serious
+     - The pair kept (offset, gain error, kick and power weighed in that order); every device's
+       sizing history beside it in ``cir/bulrush_comparator.sp``; 20 fixed-seed mismatch
+       samples at tt, none above 1 LSB.
+     - ``make mismatch20`` (design note *Linearity at tt on 20 mismatch samples*, generated with
+       the run it names); row dc_linearity_tt (five samples) in CI.
+   * - G2
+     - The source-impedance evidence was taken on the comparator before its resize; nothing
+       ran at ss_cold from 200 ohm.
+     - serious
+     - The test-mode bench at 0.5 and 200 ohm and ``make impedance`` (linearity at 0.5 and
+       200 ohm) rerun at tt, ss_cold and ff_hot on the committed comparator; README and
+       datasheet claim only that range and those corners.
+     - design note *Reference source impedance* (twelve runs named); row kick_decisions at
+       0.5, 50 and 200 ohm at every corner in CI.
+   * - G3
+     - The gain-error row held by about one code (5.863 % against 6 %), most of the load in the
+       array's own wiring (TOPP-TOPN 78 fF, which counts twice).
+     - serious
+     - The gain from a least-squares line over the DC set (end codes still printed); in the
+       array, the TOPN bus moved 2 um clear of TOPP with the N strips under it in met3, and the
+       via4 and met5 pad drawn in the top row only: TOPP-TOPN 78 to 33 fF, the two plates equal.
+       The drawn comparator's and bootstrap's wiring is in every converter run.
+     - row gain_error on the extracted array, comparator and bootstraps at every corner;
+       design note *The drawn capacitor array*, section on the TOPP-TOPN coupling; datasheet
+       *Full scale and gain error* (the room left for the core's routes).
+   * - G4
+     - The noise window's sanity bound was lowered (1 to 0.5) to let a misread gain through:
+       941 uV at ff_hot, 85 % of it the reset kT/C referred up.
+     - serious
+     - The window ends at the onset of regeneration read off the waveform; each reset node
+       pair's kT/C (XP/XN and now DP/DN) is referred by a gain found by charge injection; the
+       bound on the gain to XP, XN is 1 again. Cross-checked by decisions in a transient with
+       seeded noise sources.
+     - model bench at every corner (fails under a gain of 1); ``make noise-check`` (design note
+       *Model: comparator noise from .noise at the balanced point read meaningless values*, section *The window's end and the reset gain*, both figures).
+   * - G5
+     - The documents disagreed with each other and with their runs (parameters from one run,
+       rows from another; kick_decisions shown as "-"; array_weight_err missing; "to the word"
+       where the record shows one-word moves).
+     - serious
+     - Every table of the README and datasheet is filled from one clean-clone run by
+       ``scripts/fill_docs.py`` (results_table.py, model_table.py); kick_decisions shows each
+       source resistance; every drawn cell's own rows are in both tables.
+     - the README's and datasheet's generated blocks, naming the run.
+   * - G6
+     - CI's CPU cut was not made (155.7 against 130 minutes).
+     - minor
+     - The test-mode search to 1/8 LSB (221 clocks a run, was 255); KLU in the linearity,
+       test-mode and wake decks (results equal at three corners).
+     - ``.ci/run`` prints make test's CPU time; design note *CI's CPU time by bench*.
+   * - G7
+     - A convergence move (power at ff_hot, 594 to 593) was waived without a record, and the
+       record came from a tree with uncommitted changes.
+     - minor
+     - The waiver written under D2 with its reason and cost; the record regenerated from a
+       committed tree.
+     - ``make converge`` (design note *Convergence of the whole-converter benches*).
+   * - G8
+     - Analog power was past the plan's 12 uW before extraction (12.38 uW at tt).
+     - minor
+     - The figure and its cause stated in the datasheet (the comparator's energy a decision,
+       with its drawn wiring); the specification's 20 uW holds.
+     - row analog_power; datasheet *Power*.

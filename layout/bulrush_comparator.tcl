@@ -7,14 +7,16 @@
 #   region A  the input pair as one column of fingers at the centre, INN's gate bus on its left
 #             and INP's on its right (met3, up to the ports at the top edge); XM3 left, XM4 right
 #   C0        channel of met3 tracks: sources and drains of region A and of row P
-#   row P     PMOS: the tail XMT (two mirrored halves) at the centre, then detectors, decision
-#             gates, SR latch and completion gate, each PMOS above its NMOS partner (one gate
-#             net, one column)
-#   C1        channel: every gate net of rows P and N
+#   row P     PMOS: the tail XMT (two mirrored halves) at the centre, then the detectors and the
+#             decision gates, each PMOS above its NMOS partner (one gate net, one column)
+#   C1        channel: every gate net of rows P and N, over the tap rings
 #   row N     NMOS: XM5/XM6 and the reset devices XMR1..4 in the centre, then the columns
 #   C2        channel: sources and drains of row N
-# The clock buffer is the left end column, the RDY lag the three right end columns. An n-tap
-# ring (VDD) runs round the n-well (region A, C0, row P), a p-tap ring (VSS) round row N and C2.
+#   block     under the p-ring: SR latch, completion gate and RDY lag in a row of NMOS (flipped,
+#             sources and drains up to BT on the ring) and a row of PMOS (gates up to BM, between
+#             the rows; sources and drains down to BB on an n-tap line)
+# The clock buffer is the left end column of rows P and N. An n-tap ring (VDD) runs round the
+# n-well (region A, C0, row P), a p-tap ring (VSS) round row N and C2.
 # Wiring: every device pin (met1 of the kit's generator) takes a via1 and a vertical met2 stub
 # to its net's met3 track in the channel beside it; a net in two or three channels is joined by
 # one vertical met4 link. XP/XN cross over at the centre of C1 (XP on met4), so each side's
@@ -51,24 +53,38 @@ proc via3 {x y} {
 set TP 0.7                      ;# met3 track pitch: 0.34 wide (via2 0.28 + 0.025 a side), 0.36 apart
 # tracks, from the device row inwards; nets that share a track lie on disjoint x spans
 set TRACKS {
-    C0 {{DP DN} S {XP XN} VDD {XPB XNB D1} {SPA SNA D2} {SP SN RDY} {LNA LPA} {OUTN OUTP} ZA {CKB ZB}}
-    C1 {CKB {XPB XNB} {SP SN} OUTP OUTN {CLK ZB} {D1 D2} {XP.L XN.R} {XN.L XP.R}}
-    C2 {VSS {XP XN} {DP DN} {XPB XNB D1} {SP SN} {OUTN OUTP RDY} ZB {ZC ZD} {CKB D2}}
+    C0 {{DP DN} S {XP XN} VDD {XPB XNB} {SPA SNA} {SP SN} CKB}
+    C1 {CKB {XPB XNB} CLK {XP.L XN.R} {XN.L XP.R}}
+    C2 {VSS {XP XN} {DP DN} {XPB XNB} {SP SN} CKB}
+    BT {VSS {OUTN ZC ZD OUTP D1 D2 RDY} ZB}
+    BM {{SP SN} {OUTP D1 D2} OUTN ZB}
+    BB {{LNA ZB LPA D1 D2 RDY} {OUTN OUTP} ZA VDD}
 }
 # vertical placement (um): C2 above the p-ring's bottom side, row N, C1, row P, C0, region A
+# Rows P and N as close as the rings between them allow: C1 lies between row N's gate contacts
+# (XM5's at 7.7) and row P's (the tail's at 11.3), over the rings; every link 10 um shorter than
+# in the first draw (design note: the comparator's wiring load)
 set C2LO 1.2                    ;# lowest C2 track (C2's last in the list)
-set YNB  7.5                    ;# row N: bottom edge of every NMOS diffusion (sources, drains up to C2 below)
-set C1LO 11.3                   ;# lowest C1 track
-set YPT  22.0                   ;# row P: top edge of every PMOS diffusion (the tail's gates reach down to 19.6)
-set C0LO 22.6                   ;# lowest C0 track
-set YAB  31.0                   ;# region A: bottom edge of XM3/XM4; the pair's lowest strip at 31.3
-set XR   22.4                   ;# x of the tap rings' sides
+set YNB  5.4                    ;# row N: bottom edge of every NMOS diffusion (sources, drains up to C2 below)
+set C1LO 8.1                    ;# lowest C1 track
+set YPT  13.65                  ;# row P: top edge of every PMOS diffusion (the tail's gates reach down to 11.3)
+set C0LO 14.25                  ;# lowest C0 track
+set YAB  20.55                  ;# region A: bottom edge of XM3/XM4; the pair's lowest strip at 20.85
+set XR   12.4                   ;# x of the tap rings' sides
+# the output block (SR latch, completion gate, RDY lag) under the p-ring: its NMOS row just below
+# the ring's bottom side (which taps it), its PMOS row in an n-well of its own with an n-tap line
+set BTHI  0.0                   ;# BT, the NMOS sources and drains: VSS on the p-ring's bottom side
+set YBN  -2.0                   ;# block row N: top edge of every NMOS diffusion (flipped)
+set BMHI -3.6                   ;# BM, the gates: highest track
+set YBP  -8.0                   ;# block row P: bottom edge of every PMOS diffusion
+set BBHI -8.6                   ;# BB, the PMOS sources and drains: VDD lowest, on the n-tap line
 
 # y of every track: C0 from region A down, C1 from row P down, C2 from row N down
 set ytrack [dict create]
 foreach {ch list} $TRACKS {
     set n [llength $list]
-    set lo [dict get [list C0 $C0LO C1 $C1LO C2 $C2LO] $ch]
+    set lo [dict get [list C0 $C0LO C1 $C1LO C2 $C2LO BT [expr {$BTHI-($n-1)*$TP}] \
+                BM [expr {$BMHI-($n-1)*$TP}] BB [expr {$BBHI-($n-1)*$TP}]] $ch]
     for {set i 0} {$i < $n} {incr i} {
         foreach net [lindex $list $i] {dict set ytrack $ch:$net [expr {$lo + ($n - 1 - $i) * $TP}]}
     }
@@ -99,6 +115,8 @@ proc pin {net ch x y {dir v}} {
     via2 $x $yt
     touch $key $x
     lappend stubs [list $net $x [expr {min($y,$yt)}] [expr {max($y,$yt)}]]
+    # the block's supplies: the track lies on a tap line (the p-ring's side, the n-tap line)
+    if {$key eq "BT:VSS" || $key eq "BB:VDD"} {via1 $x $yt h}
 }
 
 # ---------------------------------------------------------------- devices
@@ -124,20 +142,23 @@ proc device {name type w l nf x y orient {both 0}} {
     set gpc [dict get $GPC $type]
     return [list [expr {$both ? 0 : -($gpc + 0.035)/2.0}] [expr {$w/2.0 + $gpc + 0.05}]]
 }
-# place a one-finger device and wire its three pins; xc, the column; row P or N
+# place a one-finger device and wire its three pins; xc, the column; row P or N (core), BN or BP
+# (the output block: its NMOS flipped, sources and drains up to BT, gates down to BM; its PMOS
+# upright, gates up to BM, sources and drains down to BB)
 proc mos {name type w l xc row orient L R G} {
-    global YPT YNB GPC
+    global YPT YNB YBN YBP GPC
     set dc [expr {-([dict get $GPC $type] + 0.035)/2.0}]
     set sy [expr {$orient in {v 180} ? -1 : 1}]
-    # the diffusion's edge on the row line: row N's bottom, row P's top (flipped)
-    set y0 [expr {$row eq "P" ? $YPT + $dc - $w/2.0 : $YNB - $dc + $w/2.0}]
+    # the diffusion's edge on the sources' and drains' side: row N's bottom, row P's top (flipped)
+    lassign [dict get [list P [list $YPT C0 C1] N [list $YNB C2 C1] BN [list $YBN BT BM] BP [list $YBP BB BM]] $row] ye chsd chg
+    set y0 [expr {$ye - $sy*($dc - $w/2.0)}]
     lassign [device $name $type $w $l 1 $xc $y0 $orient] dc yg
     set sd [expr {$l/2.0 + 0.145}]
     set sx [expr {$orient in {h 180} ? -1 : 1}]
     set ysd [expr {$y0 + $sy * ($dc - $w/2.0 + 0.16)}]
-    pin $L [expr {$row eq "P" ? "C0" : "C2"}] [expr {$xc - $sx*$sd}] $ysd
-    pin $R [expr {$row eq "P" ? "C0" : "C2"}] [expr {$xc + $sx*$sd}] $ysd
-    pin $G C1 $xc [expr {$y0 + $sy*($dc + $yg)}] h
+    pin $L $chsd [expr {$xc - $sx*$sd}] $ysd
+    pin $R $chsd [expr {$xc + $sx*$sd}] $ysd
+    pin $G $chg $xc [expr {$y0 + $sy*($dc + $yg)}] h
 }
 
 load bulrush_comparator -silent
@@ -156,7 +177,7 @@ load bulrush_comparator -silent
 set FINGERS {A A B B B B A A}
 set PITCH 0.79                  ;# finger pitch of the generator at l = 0.5: l + 2 x 0.145
 set UNIT  2.14                  ;# unit pitch: 2 x 0.935 of diffusion (0.395 + 0.54) and 0.27 apart
-set YQ 36.65                    ;# y of the pair's centre
+set YQ 26.2                     ;# y of the pair's centre
 set YD [expr {1.5*$UNIT + 0.935 + 0.27 + 0.54}]   ;# dummy gates from the centre
 # the finger order: like fingers in pairs (they share a drain), both centroids at the centre
 set ca 0; set cb 0; set na 0; set nb 0
@@ -246,8 +267,9 @@ foreach {name x orient D G S} {XM3 -4.6 0 XP XN DP XM4 4.6 h XN XP DN} {
 }
 
 # ---------------------------------------------------------------- rows P and N
-# columns at 1.6 um (2.2 for the long-channel lag), each PMOS above the NMOS on the same gate
-set XCOL {c1 5.0 c2 6.6 c3 8.2 c4 9.8 c5 11.4 c6 13.0 c7 14.6 c8 16.2}
+# columns at 1.6 um, each PMOS above the NMOS on the same gate: the detectors and decision gates
+# (the loads of XP and XN, mirrored), the clock buffer at the left end
+set XCOL {c1 5.0 c2 6.6 c3 8.2 c4 9.8}
 # the tail: two 2 um halves mirrored about the axis (LVS joins them: 4/0.15), drains (S) inside,
 # sources (VDD) outside, so XP's and XN's links see the same S and VDD strips on their sides;
 # the drains' via2s stand 0.43 um off the pair's source line (via2 spacing)
@@ -261,14 +283,6 @@ set HALF {
     XMSN2 XMTN2 nfet 1    0.15 c2 N {SP SN}   VSS        {XN XP}
     XMSP1 XMTP1 pfet 0.84 0.15 c3 P {SPA SNA} VDD        {XPB XNB}
     XMSN1 XMTN1 nfet 0.42 0.15 c3 N {SP SN}   VSS        {XPB XNB}
-    XMLP1 XMLP3 pfet 0.84 0.15 c4 P {LNA LPA} VDD        {SP SN}
-    XMLN1 XMLN3 nfet 0.42 0.15 c4 N {OUTN OUTP} VSS      {SP SN}
-    XMLP2 XMLP4 pfet 0.84 0.15 c5 P {OUTN OUTP} {LNA LPA} {OUTP OUTN}
-    XMLN2 XMLN4 nfet 0.42 0.15 c5 N {OUTN OUTP} VSS      {OUTP OUTN}
-    XMAP1 XMAP3 pfet 0.84 0.15 c6 P {ZA ZB}   {VDD ZA}   {SP SN}
-    XMAN1 XMAN3 nfet 0.42 0.15 c6 N ZB        {ZC ZD}    {SP SN}
-    XMAP2 XMAP4 pfet 0.84 0.15 c7 P {ZA ZB}   {VDD ZA}   {OUTP OUTN}
-    XMAN2 XMAN4 nfet 0.42 0.15 c7 N {ZC ZD}   VSS        {OUTP OUTN}
 }
 foreach {ln rn type w l col row L R G} $HALF {
     set x [dict get $XCOL $col]
@@ -285,15 +299,47 @@ foreach {ln rn w l x L G} {XM5 XM6 2 0.3 1.2 {XP XN} {XN XP} XMR1 XMR2 0.5 0.15 
     mos $ln nfet $w $l -$x N 0 [lindex $L 0] VSS [lindex $G 0]
     mos $rn nfet $w $l $x N h [lindex $L 1] VSS [lindex $G 1]
 }
-# clock buffer (left end) and RDY lag (right end)
-mos XMCKP pfet 2    0.15 -16.2 P v CKB VDD CLK
-mos XMCKN nfet 1    0.15 -16.2 N 0 CKB VSS CLK
-mos XMD1P pfet 0.42 1.3  16.6 P v D1 VDD ZB
-mos XMD1N nfet 0.42 1.3  16.6 N 0 D1 VSS ZB
-mos XMD2P pfet 0.42 1.3  18.8 P v D2 VDD D1
-mos XMD2N nfet 0.42 1.3  18.8 N 0 D2 VSS D1
-mos XMD3P pfet 0.84 0.15 20.6 P v RDY VDD D2
-mos XMD3N nfet 0.42 0.15 20.6 N 0 RDY VSS D2
+# clock buffer, left end (c4): CKB's link and tracks stay short
+mos XMCKP pfet 2    0.15 -9.8 P v CKB VDD CLK
+mos XMCKN nfet 1    0.15 -9.8 N 0 CKB VSS CLK
+
+# ---------------------------------------------------------------- the output block
+# SR latch, completion gate and RDY lag under the p-ring, a column a gate net: each output's
+# NMOS and PMOS drains 6 um apart (one short met4 link), every net within a few columns. The
+# 1st draw put them at the ends of rows P and N, each output on a full-height link and tracks
+# 30 um long: D1 and D2 6.9 fF, ZB 11.4 fF, OUTP/OUTN 14 fF, and CLK to RDY 9.7 ns at ss_cold
+# (design note). Columns left to right: SR latch's left half (gates SP, OUTP), the completion
+# gate's four inputs (SP, OUTP | OUTN, SN), the latch's right half (OUTN, SN), the lag.
+# name N/P: name type w l x L R G
+set BLOCK {
+    XMLN1 nfet 0.42 0.15 -7.2 VSS  OUTN SP      XMLP1 pfet 0.84 0.15 -7.2 VDD  LNA  SP
+    XMLN2 nfet 0.42 0.15 -5.6 OUTN VSS  OUTP    XMLP2 pfet 0.84 0.15 -5.6 LNA  OUTN OUTP
+    XMAN1 nfet 0.42 0.15 -4.0 ZB   ZC   SP      XMAP1 pfet 0.84 0.15 -4.0 VDD  ZA   SP
+    XMAN2 nfet 0.42 0.15 -2.4 ZC   VSS  OUTP    XMAP2 pfet 0.84 0.15 -2.4 ZA   VDD  OUTP
+    XMAN4 nfet 0.42 0.15 -0.8 VSS  ZD   OUTN    XMAP4 pfet 0.84 0.15 -0.8 ZA   ZB   OUTN
+    XMAN3 nfet 0.42 0.15  0.8 ZD   ZB   SN      XMAP3 pfet 0.84 0.15  0.8 ZB   ZA   SN
+    XMLN4 nfet 0.42 0.15  2.4 OUTP VSS  OUTN    XMLP4 pfet 0.84 0.15  2.4 OUTP LPA  OUTN
+    XMLN3 nfet 0.42 0.15  4.0 VSS  OUTP SN      XMLP3 pfet 0.84 0.15  4.0 LPA  VDD  SN
+    XMD1N nfet 0.42 $LLAG 6.0 VSS  D1   ZB      XMD1P pfet 0.42 $LLAG 6.0 VDD  D1   ZB
+    XMD2N nfet 0.42 $LLAG 8.4 VSS  D2   D1      XMD2P pfet 0.42 $LLAG 8.4 VDD  D2   D1
+    XMD3N nfet 0.42 0.15 10.4 VSS  RDY  D2      XMD3P pfet 0.84 0.15 10.4 VDD  RDY  D2
+}
+set LLAG 0.95                   ;# the lag devices' length (the schematic's XMD1P..XMD2N)
+foreach {nn nt nw nl nx nL nR nG pn pt pw pl px pL pR pG} [subst $BLOCK] {
+    mos $nn $nt $nw $nl $nx BN v $nL $nR $nG
+    mos $pn $pt $pw $pl $px BP 0 $pL $pR $pG
+}
+# the block's n-tap line (VDD) under BB's VDD track, and its n-well
+proc tapline {diff cont x0 x1 y} {
+    rect $diff [expr {$x0-0.205}] [expr {$y-0.205}] [expr {$x1+0.205}] [expr {$y+0.205}]
+    rect li [expr {$x0-0.085}] [expr {$y-0.085}] [expr {$x1+0.085}] [expr {$y+0.085}]
+    rect m1 [expr {$x0-0.115}] [expr {$y-0.115}] [expr {$x1+0.115}] [expr {$y+0.115}]
+    rect $cont [expr {$x0+0.3}] [expr {$y-0.085}] [expr {$x1-0.3}] [expr {$y+0.085}]
+    rect mcon [expr {$x0+0.3}] [expr {$y-0.085}] [expr {$x1-0.3}] [expr {$y+0.085}]
+}
+set YBV [dict get $ytrack BB:VDD]
+tapline nsd nsc -11.8 11.4 $YBV
+rect nwell -12.3 [expr {$YBV-0.7}] 11.9 [expr {$YBP+0.84+2.0}]
 
 # ---------------------------------------------------------------- crossovers and links
 # XP/XN cross at the centre of C1: XN jogs on met3 at x = 0, XP bridges on met4 from -0.8 to +0.8
@@ -308,12 +354,12 @@ foreach {ch br jg} {C1 XP XN} {
     rect m4 -0.965 [expr {$yr-0.165}] 0.965 [expr {$yr+0.165}]
 }
 # one met4 link a net, joining its tracks in C0, C1 and C2, mirrored where the nets are
-set LINKS {XP -2.0 XN 2.0 DP -3.0 DN 3.0 XPB -5.8 XNB 5.8 SP -7.4 SN 7.4 OUTN -10.6 OUTP 10.6
-           CKB -16.9 ZB 15.4 D1 17.6 D2 19.7 RDY 21.4}
+set LINKS {XP -2.0 XN 2.0 DP -3.0 DN 3.0 XPB -5.8 XNB 5.8 SP -9.0 SN 9.0 CKB -10.6 CKB 10.6
+           OUTN -4.8 OUTP 1.6 ZB 0.0 D1 7.2 D2 9.75 RDY 11.2 VDD -11.6}
 set links {}
 foreach {net x} $LINKS {
     set ys {}
-    foreach ch {C0 C1 C2} {
+    foreach ch {C0 C1 C2 BT BM BB} {
         set key [tkey $ch $net $x]
         if {[dict exists $span $key]} {
             touch $key $x
@@ -326,12 +372,33 @@ foreach {net x} $LINKS {
     rect m4 [expr {$x-0.165}] [expr {[lindex $ys 0]-0.165}] [expr {$x+0.165}] [expr {[lindex $ys end]+0.165}]
     lappend links [list $x [lindex $ys 0] [lindex $ys end]]
 }
-# CKB's first row in C1 runs as far right as it runs left (to the clock buffer's link): every
-# gate stub of XP or XN that crosses it on one side has its mirror crossing it on the other
-touch C1:CKB 16.9
+# CKB is mirrored about the axis though the clock buffer is on the left: a second link at +10.6,
+# its rows in C0, C1 and C2 from -10.6 to +10.6, and met2 stubs at +10.02 like the buffer's drain
+# stubs (ending on no device), so XP and XN see the same CKB wiring: with the buffer at c4 and
+# one link, CKB to XP 0.943 fF and to XN 0.978 fF; with short mirror pieces in C0 and C2 the same;
+# with the full rows 0.922 and 0.918 (design note). CLK's row stays short: run across C1 beside
+# XP's and XN's rows it took 0.74 and 0.83 fF from them.
+touch C1:CKB 10.6
+foreach {ch ydev} [list C0 [expr {$YPT - 0.16}] C2 [expr {$YNB + 0.16}]] {
+    set yt [dict get $ytrack $ch:CKB]
+    rect m2 9.88 [expr {min($ydev,$yt)-0.185}] 10.16 [expr {max($ydev,$yt)+0.185}]
+    via2 10.02 $yt
+    lappend stubs [list CKB 10.02 [expr {min($ydev,$yt)}] [expr {max($ydev,$yt)}]]
+}
+set NRING [list 10.5 $YNT]
+# a VDD shield on CLK's row of C1 (CLK keeps its left end), between CKB's row and XP's and XN's:
+# the rows that lay there in the first draw (SP, SN, OUTP, OUTN) left with the output block, and
+# CKB then reached XP 0.034 fF less than XN through the gap. Tied at its ends to the n-ring.
+set ysh [dict get $ytrack C1:CLK]
+rect m3 -8.9 [expr {$ysh-0.17}] 8.9 [expr {$ysh+0.17}]
+foreach x {-8.7 8.7} {
+    via2 $x $ysh
+    via1 $x [lindex $NRING 0] h
+    rect m2 [expr {$x-0.14}] [expr {$ysh-0.185}] [expr {$x+0.14}] [expr {[lindex $NRING 0]+0.16}]
+    lappend stubs [list VDD $x $ysh [lindex $NRING 0]]
+}
 # the supplies: VDD's track to the n-ring's sides, VSS's to the p-ring's
-set NRING [list 12.6 $YNT]
-set PRING {0 10.6}
+set PRING {0 8.5}
 foreach x [list -$XR $XR] {
     foreach {net ch} {VDD C0 VSS C2} {
         via1 $x [dict get $ytrack $ch:$net]
@@ -351,10 +418,13 @@ for {set i 0} {$i < [llength $stubs]} {incr i} {
         }
     }
 }
-# links 0.7 apart
-set xs [lsort -real -index 0 $links]
-for {set i 1} {$i < [llength $xs]} {incr i} {
-    if {[lindex $xs $i 0] - [lindex $xs [expr {$i-1}] 0] < 0.7} {fail "met4 links at [lindex $xs [expr {$i-1}] 0] and [lindex $xs $i 0] too close"}
+# links 0.7 apart where they overlap in y
+for {set i 0} {$i < [llength $links]} {incr i} {
+    lassign [lindex $links $i] xa ya0 ya1
+    for {set j [expr {$i+1}]} {$j < [llength $links]} {incr j} {
+        lassign [lindex $links $j] xb yb0 yb1
+        if {abs($xa-$xb) < 0.7 && $ya0 < $yb1 + 0.5 && $yb0 < $ya1 + 0.5} {fail "met4 links at $xa and $xb too close"}
+    }
 }
 # tracks: the ends 0.2 beyond the last via, at least 0.8 long (met3 area); two nets on one track
 # 0.3 apart
@@ -418,13 +488,13 @@ foreach {name x y} [list INP 2.82 [expr {$YTOP-0.2}] INN -2.82 [expr {$YTOP-0.2}
     lab $name $x $y
     port make [incr i]
 }
-foreach {name key} {CLK C1:CLK OUTP C1:OUTP OUTN C1:OUTN RDY C0:RDY VDD C0:VDD VSS C2:VSS} {
+foreach {name key} {CLK C1:CLK OUTP BM:OUTP OUTN BM:OUTN RDY BT:RDY VDD C0:VDD VSS C2:VSS} {
     labtrack $name $key
     port make [incr i]
 }
 foreach {name key} {XP C2:XP XN C2:XN S C0:S DP C0:DP DN C0:DN CKB C1:CKB XPB C0:XPB XNB C0:XNB
-                    SP C0:SP SN C0:SN SPA C0:SPA SNA C0:SNA LNA C0:LNA LPA C0:LPA ZA C0:ZA
-                    ZB C0:ZB ZC C2:ZC ZD C2:ZD D1 C0:D1 D2 C0:D2} {
+                    SP C0:SP SN C0:SN SPA C0:SPA SNA C0:SNA LNA BB:LNA LPA BB:LPA ZA BB:ZA
+                    ZB BM:ZB ZC BT:ZC ZD BT:ZD D1 BM:D1 D2 BM:D2} {
     labtrack $name $key
 }
 

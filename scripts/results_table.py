@@ -41,7 +41,9 @@ def drawn_cells():
     """The cells with a layout key in signoff/bulrush.toml, in words: "array, comparator and bootstraps"."""
     names = {"bulrush_array": "array", "bulrush_comparator": "comparator", "bulrush_bootstrap": "bootstraps",
              "bulrush_dacsw": "switch cell"}
-    cells = [names.get(c["name"], c["name"]) for c in load("signoff/bulrush.toml").get("cell", []) if c.get("layout")]
+    order = list(names)
+    drawn = [c["name"] for c in load("signoff/bulrush.toml").get("cell", []) if c.get("layout")]
+    cells = [names.get(c, c) for c in sorted(drawn, key=lambda c: order.index(c) if c in order else len(order))]
     if not cells:
         return ""
     return "extracted " + (cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1])
@@ -102,7 +104,8 @@ def corner_rows(report_path, config, specs, own):
             if c in v:
                 cells.append("%.4g" % v[c])
             else:       # a row with `at`: "tt rsrc=0.5", ... each value at this corner
-                at = sorted((w.split(" ", 1)[1], x) for w, x in v.items() if w.startswith(c + " ") and "sample" not in w)
+                at = sorted(((w.split(" ", 1)[1], x) for w, x in v.items() if w.startswith(c + " ") and "sample" not in w),
+                            key=lambda a: [float(t) if re.fullmatch(r"[-+.0-9eE]+", t) else 0 for t in re.split(r"[=,]", a[0])[1:]])
                 cells.append(" / ".join("%.4g (%s)" % (x, w) for w, x in at) if at else "-")
         samples = [x for w, x in v.items() if "sample" in w]
         cells.append("%.4g to %.4g (%d)" % (min(samples), max(samples), len(samples))

@@ -70,44 +70,9 @@ from the kit's combined model set that sign-off loads, 0.47 %·um (0.21 % a unit
 tighter than the reference model's 2.8 %·um: they are the optimistic case for the array. The
 error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.47 %·um beside it.
 
-| Row | Limit | Figure | Corners | From | Status |
-|---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | 0.81 LSB (at most 1) at tt sample 3; 5 values from 0.495 to 0.81 | tt + 5 mismatch samples | transistors, extracted array | met |
-| dc_linearity | <= 2 LSB | 0.592 LSB (at most 2) at ss_cold; 3 values from 0.405 to 0.592 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| first_conversion | <= 2 LSB | 0 LSB (at most 2) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| analog_power | <= 20 uW | 12.381 uW (at most 20) at tt | tt | transistors, extracted array | met |
-| powerdown_current | <= 2 uA | 0.2685 uA (at most 2) at ff_hot; 3 values from 0.0004 to 0.2685 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| testmode_carry | <= 1 LSB | 0 LSB (at most 1) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| testmode_carry_mismatch | <= 1 LSB | 0.062 LSB (at most 1) at tt sample 1; 5 values from 0 to 0.062 | tt + 5 mismatch samples | transistors, extracted array | met |
-| energy_agreement | <= 15 % | 1 % (at most 15) at ff_hot; 3 values from 0.29 to 1 | tt, ss_cold, ff_hot | model, extracted array | met |
-| sndr | >= 55 dB | 56.34 dB (at least 55) at ff_hot; 3 values from 56.34 to 60.35 | tt, ss_cold, ff_hot | model, extracted array | met |
-| inl_yield | <= 1 LSB | 0.26 LSB (at most 1) at ss_cold; 3 values from 0.253 to 0.26 | tt, ss_cold, ff_hot | model, extracted array | met |
-| emcs_saving | >= 8 % (stretch) | 9.44 % (at least 8) at ff_hot; 3 values from 9.44 to 10.08 | tt, ss_cold, ff_hot | model, extracted array | met |
-| logic_bench | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
-| logic_reset | <= 0  | 0 (at most 0) at tt | tt | sequencer RTL | met |
-| flow_routed | <= 0  | 0 (at most 0) at tt | tt | sequencer, routed (stock flow) | met |
-| flow_derate | >= 5 % | 5 % (at least 5) at tt | tt | sequencer, routed (stock flow) | met |
-| flow_setup_ss | >= 0 ns | 0.191 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
-| flow_hold_ss | >= 0 ns | 0.8483 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
-| flow_setup_ff | >= 0 ns | 0.7943 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
-| flow_hold_ff | >= 0 ns | 0.229 ns (at least 0) at tt | tt | sequencer, routed (stock flow) | met |
-| gain_error (project) | <= 6 % | 5.863 % (at most 6) at ff_hot; 3 values from 4.126 to 5.863 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| model_gain_agreement (project) | <= 0.5 % | 0.02 % (at most 0.5) at ff_hot; 3 values from 0 to 0.02 | tt, ss_cold, ff_hot | model, extracted array | met |
-| cap9_err (project) | <= 1 LSB | 0.063 LSB (at most 1) at tt; 3 values from 0 to 0.063 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| cap9_err_mismatch (project) | <= 1 LSB | 0.063 LSB (at most 1) at tt sample 4; 5 values from 0 to 0.063 | tt + 5 mismatch samples | transistors, extracted array | met |
-| early_reset_order (project) | >= 5 ns | 21 ns (at least 5) at ss_cold; 3 values from 21 to 36 | tt, ss_cold, ff_hot | model, extracted array | met |
-| kick_decisions (project) | <= 0  | 0 (at most 0) at tt rsrc=0.5; 9 values from 0 to 0 | tt, ss_cold, ff_hot | transistors, extracted array | met |
-| cmp_rdy_completion (project) | <= 0  | 0 (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| cmp_rdy_lag (project) | >= 1 ns | 1.2351 ns (at least 1) at ff_hot; 3 values from 1.2351 to 2.4703 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| cmp_decision_time (project) | <= 5 ns | 4.2096 ns (at most 5) at ss_cold; 3 values from 2.1496 to 4.2096 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| boot_ron (project) | <= 500 ohm | 298.764 ohm (at most 500) at ss_cold; 3 values from 234.39 to 298.76 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| boot_vgs (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
-| boot_vgd (project) | <= 1.98 V | 1.98978 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
-| boot_vds (project) | <= 1.98 V | 1.98982 V (at most 1.98) at ff_hot; 3 values from 1.6396 to 1.9898, 1 outside | tt, ss_cold, ff_hot | transistors (block bench) | not met |
-| boot_droop (project) | <= 0.1 LSB | 0.0139744 LSB (at most 0.1) at ff_hot; 3 values from 0.0001282 to 0.013974 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| dac_settling (project) | <= 35 ns | 9.975 ns (at most 35) at ss_cold; 3 values from 7.9193 to 9.975 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| dac_break_before_make (project) | <= 0 ns | 0 ns (at most 0) at tt; 3 values from 0 to 0 | tt, ss_cold, ff_hot | transistors (block bench) | met |
-| cmp_offset_sigma (project) | <= 3 mV | 3.949655 mV (at most 3) at tt, sigma of 30 samples | tt + 30 mismatch samples | transistors (block bench) | not met |
+<!-- generated: rows -->
+(filled by scripts/fill_docs.py)
+<!-- end generated -->
 
 Figures from the clean-clone CI run of commit bef50a1 (2026-12-24, 21:08 to 21:33 UTC, `CI=true .ci/run` on a fresh clone with `shared/` beside it): `make test` 1436 s on 8 cores (23.9 min) and 155.7 min of user CPU (budget 130 min: over it, design note *CI's CPU time by bench*); `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 31 of 35, the four failures on `signoff/pending`, each with three recorded attempts in `out_of_reach`; faults 3 of 3 caught), `signoff run signoff/bulrush_array.toml` SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each row at every corner from this run.
 

@@ -88,44 +88,9 @@ and cap high; ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are 
 bounds on its blocks; the others are the specification's. kick_decisions holds at 0.5, 50 and
 200 ohm of VREF and VCM source at each corner (the column gives the worst of the three).
 
-| Row | Limit | tt | ss_cold | ff_hot | mismatch samples at tt | From |
-|---|---|---|---|---|---|---|
-| dc_linearity_tt | <= 1 LSB | - | - | - | 0.495 to 0.81 (5) | transistors, extracted array |
-| dc_linearity | <= 2 LSB | 0.405 | 0.592 | 0.577 | - | transistors, extracted array |
-| first_conversion | <= 2 LSB | 0 | 0 | 0 | - | transistors, extracted array |
-| analog_power | <= 20 uW | 12.38 | - | - | - | transistors, extracted array |
-| powerdown_current | <= 2 uA | 0.0017 | 0.0004 | 0.2685 | - | transistors, extracted array |
-| testmode_carry | <= 1 LSB | 0 | 0 | 0 | - | transistors, extracted array |
-| testmode_carry_mismatch | <= 1 LSB | - | - | - | 0 to 0.062 (5) | transistors, extracted array |
-| energy_agreement | <= 15 % | 0.31 | 0.29 | 1 | - | model, extracted array |
-| sndr | >= 55 dB | 59.26 | 60.35 | 56.34 | - | model, extracted array |
-| inl_yield | <= 1 LSB | 0.256 | 0.26 | 0.253 | - | model, extracted array |
-| emcs_saving | >= 8 % (stretch) | 9.76 | 10.08 | 9.44 | - | model, extracted array |
-| logic_bench | <= 0  | 0 | - | - | - | sequencer RTL |
-| logic_reset | <= 0  | 0 | - | - | - | sequencer RTL |
-| flow_routed | <= 0  | 0 | - | - | - | sequencer, routed (stock flow) |
-| flow_derate | >= 5 % | 5 | - | - | - | sequencer, routed (stock flow) |
-| flow_setup_ss | >= 0 ns | 0.191 | - | - | - | sequencer, routed (stock flow) |
-| flow_hold_ss | >= 0 ns | 0.8483 | - | - | - | sequencer, routed (stock flow) |
-| flow_setup_ff | >= 0 ns | 0.7943 | - | - | - | sequencer, routed (stock flow) |
-| flow_hold_ff | >= 0 ns | 0.229 | - | - | - | sequencer, routed (stock flow) |
-| gain_error (project) | <= 6 % | 4.995 | 4.126 | 5.863 | - | transistors, extracted array |
-| model_gain_agreement (project) | <= 0.5 % | 0 | 0 | 0.02 | - | model, extracted array |
-| cap9_err (project) | <= 1 LSB | 0.063 | 0 | 0 | - | transistors, extracted array |
-| cap9_err_mismatch (project) | <= 1 LSB | - | - | - | 0 to 0.063 (5) | transistors, extracted array |
-| early_reset_order (project) | >= 5 ns | 33 | 21 | 36 | - | model, extracted array |
-| kick_decisions (project) | <= 0  | - | - | - | - | transistors, extracted array |
-| cmp_rdy_completion (project) | <= 0  | 0 | 0 | 0 | - | transistors (block bench) |
-| cmp_rdy_lag (project) | >= 1 ns | 1.648 | 2.47 | 1.235 | - | transistors (block bench) |
-| cmp_decision_time (project) | <= 5 ns | 2.766 | 4.21 | 2.15 | - | transistors (block bench) |
-| boot_ron (project) | <= 500 ohm | 234.4 | 298.8 | 247.3 | - | transistors (block bench) |
-| boot_vgs (project) | <= 1.98 V | 1.811 | 1.64 | 1.99 | - | transistors (block bench) |
-| boot_vgd (project) | <= 1.98 V | 1.81 | 1.64 | 1.99 | - | transistors (block bench) |
-| boot_vds (project) | <= 1.98 V | 1.814 | 1.64 | 1.99 | - | transistors (block bench) |
-| boot_droop (project) | <= 0.1 LSB | 0.0002564 | 0.0001282 | 0.01397 | - | transistors (block bench) |
-| dac_settling (project) | <= 35 ns | 8.623 | 9.975 | 7.919 | - | transistors (block bench) |
-| dac_break_before_make (project) | <= 0 ns | 0 | 0 | 0 | - | transistors (block bench) |
-| cmp_offset_sigma (project) | <= 3 mV | - | - | - | 3.95 to 3.95 (1) | transistors (block bench) |
+<!-- generated: corners -->
+(filled by scripts/fill_docs.py)
+<!-- end generated -->
 
 Not met: boot_vgs, boot_vgd and boot_vds at ff_hot (1.990 V against 1.98 V, three recorded
 attempts, design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*), and
@@ -159,18 +124,9 @@ error 0.31 / 0.29 / 1.0 %, VREF energy 3.93 / 4.37 / 3.56 pJ a conversion).
 Each is simulated at the corner by the model bench on the four blocks, the array read from its
 extraction.
 
-| Parameter | tt | ss_cold | ff_hot | From |
-|---|---|---|---|---|
-| MiM unit (fF) | 10.13 | 12.26 | 8.27 | one-unit AC run |
-| sampled capacitance a side (pF) | 5.96 | 7.05 | 5.01 | extracted array and units |
-| sampling switch Ron, max over 0..1.2 V (ohm) | 234 | 298 | 247 | bootstrap transient |
-| comparator noise, input-referred (uV rms) | 456 | 234 | 941 | estimate: `.noise` of the input pair over the window from the tail's turn-on, and the regenerating nodes' reset kT/C |
-| comparator offset sigma (mV, untrimmed) | 3.91 | 4.17 | 3.99 | 30 instances with the kit's mismatch on (the cell's own row: 3.95 mV over 30 samples at tt) |
-| VREF energy a conversion, transistors (pJ) | 3.94 | 4.38 | 3.56 | power transient, 8 codes |
-| the same, model (error %) | 0.53 | 0.50 | 0.88 | charge redistribution on the extracted array |
-| SNDR near Nyquist, worst of 20 draws (dB) | 59.3 | 60.1 | 59.6 | model, 4096 points |
-| peak INL, 95th percentile of 1000 draws (LSB) | 0.256 | 0.260 | 0.253 | model, 2.8 %·um |
-| EMCS saving against plain MCS, all codes (%) | 9.8 | 10.1 | 9.5 | model |
+<!-- generated: model -->
+(filled by scripts/fill_docs.py)
+<!-- end generated -->
 
 Long records (`make model-records` on the same run's model bench folders, 10,000 draws, 65,536-point
 spectra): INL p95 0.257 / 0.261 / 0.254 LSB, DNL p95 0.391 / 0.398 / 0.386 LSB, worst SNDR of

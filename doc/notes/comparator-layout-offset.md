@@ -55,3 +55,69 @@ matter at the clock edge now read within 0.01 fF of each other: to CKB 1.005/1.0
 CKB, S, DP/DN), and a 2.5 mV difference in the mean source drop of the two sides (100 uA a
 finger) gave 1.2 mV. Mirror images are needed down to the labels and the tail; a channel
 crossover belongs where no switching net runs beside it.
+
+## The drawn cell's wiring load: decision time at ss_cold
+
+**Failure.** With the converter's benches on the C-only extraction of the first drawn cell, the
+row `cmp_decision_time` (CLK to RDY at 0.25 LSB, at most 5 ns) read 6.10 ns at tt, 9.72 ns at
+ss_cold and 4.58 ns at ff_hot (schematic 2.77, 4.21, 2.15), and `rdy_lag_ns` 3.64, 5.73 and 2.66 ns
+(schematic 1.65, 2.47, 1.23). `signoff sim signoff/bulrush.toml comparator --corner ss_cold --out
+build/signoff/cmp2_0` and `--corner ff_hot --out build/signoff/cmp2_0f`.
+
+**Cause.** 330 fF of wiring, most of it on nets driven by minimum or long-channel devices. Every
+output of a logic gate went from its PMOS drain up to C0 and from its NMOS drain down to C2,
+joined by a met4 link about 22 um long, with tracks up to 30 um long in each channel; the
+completion gate's halves lay at the two ends of the rows, and the RDY lag beyond them. Scratch
+runs on that extraction at ss_cold, each removing one net's wiring capacitance: D1 (6.9 fF)
+-2.36 ns, D2 (6.9 fF) -1.30 ns, ZB (11.4 fF) -0.98 ns, OUTP/OUTN (14 fF) -1.02 ns, SP/SN (10.5 fF)
+-0.74 ns, XP/XN (19.5 fF) -0.59 ns, XPB/XNB (7.9 fF) -0.50 ns. D1 and D2 cost 0.34 and 0.19 ns a
+femtofarad: XMD1 and XMD2 (0.42/1.3) carry a few uA at ss_cold. With all wiring removed the cell
+reads 4.32 ns at ss_cold, 2.47 ns of it the lag.
+
+**Fix.**
+1. *Output block.* The SR latch, the completion gate and the RDY lag left rows P and N for a block
+   of their own under the p-ring: its NMOS row flipped just below the ring's bottom side (which
+   taps it and carries VSS), gates in a channel BM between the two rows, its PMOS row in an n-well
+   of its own over an n-tap line (VDD, joined to C0's VDD track by one met4 line). Each output's
+   drains are 6 um apart and every net spans a few 1.6 um columns. The clock buffer moved from the
+   rows' end to column c4. Wiring 330 to 248 fF; D1 3.6, D2 3.0, ZB 6.2, OUTP 6.8 fF. ss_cold
+   7.41 ns (lag 3.96), ff_hot 3.57 ns (lag 1.89): `--out build/signoff/cmp2_1`, `cmp2_1f`.
+2. *Rows P and N together.* With the logic gone C0 needs 8 tracks, C1 5 and C2 6; row P's gates now
+   sit just above the n-ring and C1 lies over both rings, between XM5's gate contacts and the
+   tail's: every core link is 10 um shorter. Region A and the pair keep their own geometry, moved
+   down 10.45 um. Wiring 207 fF. ss_cold 7.24 ns, but at ff_hot the decisions at -0.59 mV came
+   out 1 (`rdy_wrong` 2): `cmp2_2`, `cmp2_2f`.
+3. *CKB mirrored again.* The buffer's single link at -10.6 and the C1 rows that left with the
+   logic (they had lain between CKB's row and XP's and XN's) gave CKB to XP 0.943 fF and to XN
+   0.978 fF: the -0.035 fF is about 0.6 mV at 18 mV a femtofarad. A mirror link at +10.6 with
+   short mirror pieces of CKB's C0 and C2 rows left it at 0.944/0.979; CKB's C0 and C2 rows run
+   from -10.6 to +10.6 instead, with mirror met2 stubs at +10.02, and a VDD shield on CLK's row of
+   C1 (tied to the n-ring at +-8.7) stands between CKB's row and XP's and XN's: 0.922/0.918 fF.
+   Running CLK's row across as the shield gave 0.922/0.918 too, but CLK then took 0.74 and
+   0.83 fF from XP and XN. Wiring 216 fF. ss_cold 7.32 ns, ff_hot 3.55 ns, `rdy_wrong` 0:
+   `cmp2_3`, `cmp2_3f`.
+4. *Lag length.* XMD1P/N and XMD2P/N from l = 1.3 to 0.95 (scratch runs on that extraction at
+   ff_hot: l = 0.8, 0.9, 1.0 gave 1.05, 1.19, 1.34 ns of lag).
+
+**Result** (`signoff sim signoff/bulrush.toml comparator --corner C --out build/signoff/cmp2_4`,
+`cmp2_4f`, `cmp2_4t`; wiring 215.6 fF):
+
+| corner | t_dec_025_ns | rdy_lag_ns | rdy_wrong | e_dec_pj |
+|---|---|---|---|---|
+| tt | 3.80 (was 6.10) | 1.71 | 0 | 0.99 |
+| ss_cold | 6.08 (was 9.72) | 2.72 | 0 | 0.63 |
+| ff_hot | 2.91 (was 4.58) | 1.24 | 0 | 1.68 |
+
+The row still misses at ss_cold. The systematic offset row holds:
+`signoff run -j 2 signoff/bulrush_comparator.toml` (out build/signoff/bulrush_comparator, SIGNOFF
+PASS), offset_mv -0.094 (tt), -0.033 (ss_cold), -0.179 (ff_hot) against -0.002, +0.048, -0.061
+before; DRC zero, LVS 47 devices, the planted fault caught.
+
+**What is left.** CLK to the settled outputs is 3.36 ns at ss_cold against 1.85 ns with no
+wiring, and the lag chain runs 2.2 times slower at ss_cold than at ff_hot, so 1.2 ns of lag at
+ff_hot costs about 2.6 ns at ss_cold. With no wiring at all the floor is about 4.4 ns at
+ss_cold. 4.5 ns is therefore out of reach with this lag chain, and 5 ns needs about 1 ns more
+off the core and the logic. The largest loads left are XP/XN 16.5 fF, CKB 18.4 fF, S 14.8 fF,
+DP/DN 10.3 fF, SP/SN 7.8/8.8 fF (their links now run from C0 down to the block, about 30 um)
+and OUTP/OUTN 6.8/6.3 fF. The next step is the detectors and decision gates in the block too,
+next to the latch, so that SP and SN stay local.
