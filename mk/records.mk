@@ -24,7 +24,7 @@ mismatch20: build
 
 noise-check: build
 	@mkdir -p build/noise_check
-	@set -e; for c in $(NOISE_CORNERS); do \
+	@set -e -o pipefail; for c in $(NOISE_CORNERS); do \
 	  echo "== model bench at $$c"; \
 	  signoff sim signoff/bulrush.toml model --corner $$c --out build/signoff/noise_$$c > build/noise_check/model_$$c.log 2>&1 \
 	    || { tail -20 build/noise_check/model_$$c.log; exit 1; }; \

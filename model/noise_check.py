@@ -65,7 +65,7 @@ def need(fig, name):
 
 def probe_cell(cells_text):
     ports, lines = bm.subckt_lines(cells_text, "bulrush_comparator")
-    nets = {w for words in lines for w in words[1:] if "=" not in w}
+    nets = {w.upper() for words in lines for w in words[1:] if "=" not in w}    # Magic writes labels in lower case
     if not set(PORTS_OUT) <= nets:
         raise CheckFail("bulrush_comparator has no nets %s" % " ".join(sorted(set(PORTS_OUT) - nets)))
     return "\n".join([".subckt cmp_noisy %s %s" % (" ".join(ports), " ".join(PORTS_OUT))]

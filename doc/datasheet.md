@@ -9,11 +9,13 @@ leakage between samples: the comparator is dynamic, and no block holds a bias. A
 production tester shift any three-level DAC state into the array and read the raw comparator
 decision, so the array's major carry is checked on the tester.
 
-Every figure below names the run that made it. "Transistors, extracted array": the bootstrap
-switches, the switch cell and the comparator as hand-written SPICE, the array as Magic's
-capacitance extraction of its drawn layout, the sequencer in ngspice through d_cosim and
-Verilator. "Model": the error model `model/bulrush_model.py` with its parameters from block
-simulations that the same run made at the same corner (bench `model`).
+Every figure below names the run that made it. "Transistors, extracted array, comparator and
+bootstraps": the array, the comparator and the two bootstrapped switches as Magic's capacitance
+extraction of their drawn layouts, the switch cell as hand-written SPICE, the sequencer in ngspice
+through d_cosim and Verilator. "Model": the error model `model/bulrush_model.py` with its
+parameters from block simulations that the same run made at the same corner (bench `model`), on
+the same extractions. Each drawn cell's own rows run on its extraction alone, with resistance for
+the comparator and the bootstrap switch.
 
 ## Block diagram
 
@@ -80,67 +82,83 @@ moves the array on the edge that ends tracking (design review finding R1).
 
 ## Specification rows: figures at every corner
 
-Output of `scripts/results_table.py --corners` on the clean-clone CI run of commit bef50a1
-(2026-12-24, `.ci/run`: `signoff run signoff/bulrush.toml`, SIGNOFF OPEN only on the four rows
-below with three recorded attempts each; `signoff run signoff/bulrush_array.toml`, SIGNOFF PASS).
-"-": the row is not judged at that corner. Corners: tt 1.8 V 25 C; ss_cold ss 1.62 V -40 C, res
-and cap high; ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are this design's own
-bounds on its blocks; the others are the specification's. kick_decisions holds at 0.5, 50 and
-200 ohm of VREF and VCM source at each corner (the column gives the worst of the three).
+Output of `scripts/results_table.py --corners` on @RUN@ (`signoff run` on each configuration in
+signoff/). "-": the row is not judged at that corner. Corners: tt 1.8 V 25 C; ss_cold ss 1.62 V
+-40 C, res and cap high; ff_hot ff 1.98 V 85 C, res and cap low. Rows marked (project) are this
+design's own bounds on its blocks; the others are the specification's. kick_decisions gives each
+source resistance of VREF and VCM at each corner.
 
 <!-- generated: corners -->
 (filled by scripts/fill_docs.py)
 <!-- end generated -->
 
-Not met: boot_vgs, boot_vgd and boot_vds at ff_hot (1.990 V against 1.98 V, three recorded
-attempts, design note *bootstrap: device stress at ff_hot, the bottom plate and the edges*), and
-cmp_offset_sigma (3.95 mV against 3 mV at tt, three recorded attempts, design note *Comparator:
-offset sigma from 30 samples, three attempts at the plan's 3 mV*); they stand on
-`signoff/pending`. Every other row is met at every corner.
+Not met, each on `signoff/pending` with its reason: boot_vgs, boot_vgd and boot_vds at ff_hot
+(1.996 V on the drawn cell against 1.98 V, three recorded attempts, design note *bootstrap:
+device stress at ff_hot, the bottom plate and the edges*); cmp_offset_sigma (@OFFSET@ mV against
+3 mV at tt, three recorded attempts, design note *Comparator: offset sigma from 30 samples,
+three attempts at the plan's 3 mV*); cmp_decision_time at ss_cold (@TDEC@ ns against 5 ns on the
+drawn comparator, two recorded attempts; at tt and ff_hot it is met; design note *Comparator
+layout: systematic offset of the drawn cell*). A decision of 0.25 LSB still ends within the half
+clock (41.7 ns) that the sequencer gives it. Every other row is met at every corner.
 
 ## Full scale and gain error
 
-The top plates carry a load besides the units (the array's wiring, 97 fF to ground and 78 fF to
-the other plate a side at tt, the comparator's input and the open sampling switch), which
-attenuates every DAC step: the gain error g is +4.99 / +4.13 / +5.86 % at tt / ss_cold / ff_hot
-(row gain_error, linearity bench, run above), and the full scale is +-VREF/(1+g) = +-1.143 /
-+-1.152 / +-1.133 V (the model bench's transistor power run). An input beyond it reads 0 or 1023.
+The top plates carry a load besides the units: the array's wiring (@CTOPG@ fF to ground and
+@CTOPN@ fF to the other plate a side, the latter counting twice for a differential step), the
+comparator's input (@CCMP@ fF at tt, its drawn wiring included) and the open sampling switch
+(@CSW@ fF). It attenuates every DAC step: the gain error g is @GAIN@ % at tt / ss_cold / ff_hot
+(row gain_error: the least-squares line over the DC set, the two end codes printed beside it;
+limit 6 %), and the full scale is +-VREF/(1+g) = @FS@ V (the model bench's transistor power run).
+An input beyond it reads 0 or 1023.
+
+**Room left for the core's routes.** At ff_hot, where g is largest, taking the array's
+TOPP-TOPN coupling from 78 to 33 fF and each plate's load to ground from 97 and 86 fF to 83 fF
+(2 x 45 + 14 = about 100 fF of load a side) moved g by 2.26 points (5.89 to 3.63 %, runs
+build/signoff/lead_lin_ff_boot and shield_nopad_lin_ff, design note *The drawn capacitor
+array*): about 44 fF a point. The row's 6 % leaves @ROOM@ points, about @ROOMF@ fF a side of new
+load to ground (half that between the two plates) for the assembled core's top-plate routes.
 
 ## Reference source impedance
 
-VREF and VCM were run from 0.5, 50 and 200 ohm: the kickback bench at tt, ss_cold and ff_hot in
-CI (row kick_decisions, nine runs, no wrong decision), and the linearity bench at tt and ff_hot in
-`make impedance` (0.419 LSB at tt from every source; 0.606 / 0.883 / 0.883 LSB at ff_hot from
-0.5 / 50 / 200 ohm; runs of 19:14 to 19:35 UTC on the comparator before its offset repair,
-design note *Reference source impedance*). The switch cell decouples VREF with 5 pF of MiM.
+VREF and VCM have been run from 0.5, 50 and 200 ohm: the kickback bench at tt, ss_cold and ff_hot
+in every CI run (row kick_decisions, nine runs, no wrong decision), and the test-mode bench and
+the linearity bench from 0.5 and 200 ohm at tt, ss_cold and ff_hot (twelve runs of 2026-12-24
+23:56 to 2026-12-25 00:36 UTC on the resized comparator's schematic, the drawn array before its
+top-plate rerouting and the drawn bootstrap; design note *Reference source impedance*, section
+*Test mode and linearity from 0.5 and 200 ohm at three corners*): carry_err_lsb 0 in every run,
+cap9_err_lsb at most 0.125 LSB, linearity at most 0.796 LSB (ss_cold from 0.5 ohm) with the zero
+code 511 in every run. The switch cell decouples VREF with 5 pF of MiM. Not run at the ends of
+the range: mismatch samples, the wake, power and powerdown benches.
 
 ## Model parameters (bench `model`)
 
-The noise and offset lines are from the clean-clone CI run of bef50a1; the other lines, the long
-records and the plots below are from the run of da9fa6f, before the comparator's offset repair and
-the switch cell's VREF decoupling (in the run of bef50a1: sndr 59.26 / 60.35 / 56.34 dB, energy
-error 0.31 / 0.29 / 1.0 %, VREF energy 3.93 / 4.37 / 3.56 pJ a conversion).
-
-Each is simulated at the corner by the model bench on the four blocks, the array read from its
-extraction.
+Output of `scripts/model_table.py` on the model bench folders of @RUN@. Each is simulated at the
+corner by the model bench on the four blocks, the drawn ones as their extractions.
 
 <!-- generated: model -->
 (filled by scripts/fill_docs.py)
 <!-- end generated -->
 
-Long records (`make model-records` on the same run's model bench folders, 10,000 draws, 65,536-point
-spectra): INL p95 0.257 / 0.261 / 0.254 LSB, DNL p95 0.391 / 0.398 / 0.386 LSB, worst SNDR of
-20 draws 59.49 / 60.11 / 59.45 dB (tt / ss_cold / ff_hot). With the combined model set's
-0.47 %·um the INL p95 is 0.06 LSB at tt.
+Comparator noise, second method (`make noise-check`, model/noise_check.py, on the model bench's
+runs of that target): @NOISE2@ (design note *Model: comparator noise from .noise at the balanced
+point read meaningless values*, section *The window's end and the reset gain*).
 
-Power at 1 MS/s, tt (power bench, same run): 10.18 uW analog (VDDA 6.24 pJ, VREF 3.94 pJ, VCM 0 a
-conversion). Power-down current 0.26 uA at ff_hot. The drawn array is 34,073 um2.
+Long records (`make model-records` on the model bench folders of @RUN@, 10,000 draws, 65,536-point
+spectra): @RECORDS@.
 
+## Power
+
+Analog power at 1 MS/s at tt: @POWER@ uW (row analog_power, limit 20 uW; VDDA @EVDD@ pJ and VREF
+@EVREF@ pJ a conversion, power bench of @RUN@), above the plan's 12 uW. The cause is the drawn
+comparator: its energy a decision at tt is @EDEC@ pJ on the extraction against 0.62 pJ on its
+schematic, the wiring of its regenerating, drain, clock and logic nets (216 fF in all) charged
+and discharged at every decision; the bootstrap switches' wiring adds a little (1.11 against
+1.0 pJ a conversion at ff_hot). Power-down current @PD@ uA at ff_hot.
 
 ## Plots
 
-Made by `scripts/datasheet_plots.py` (`make model-records`, then `make plots RUN=...`) from the
-clean-clone CI run of da9fa6f.
+Made by `scripts/datasheet_plots.py` (`make model-records`, then `make plots RUN=...`) from
+@RUN@.
 
 ![DNL and INL, model with the extracted array](ds_linearity.png)
 
@@ -162,23 +180,43 @@ the saving stays near 10 %.
 
 ![The drawn array](bulrush_array.png)
 
-The drawn array (`layout/bulrush_array.tcl`; picture by `scripts/layout_png.py`): 34 x 34 sites,
-a ring of dummies, P and N interleaved common-centroid.
+The drawn array (`layout/bulrush_array.tcl`): 34 x 34 sites, a ring of dummies, P and N
+interleaved common-centroid, 34,336 um2; the TOPP bus (met5) and, 2 um above it, the TOPN bus
+(met4) at the top, the twenty bottom-plate buses (met2) at the bottom.
+
+![The drawn comparator](bulrush_comparator.png)
+
+The drawn comparator (`layout/bulrush_comparator.tcl`): the input pair in two-finger units
+A A B B B B A A with a dummy on its own diffusion at each end, the tail in two mirrored halves,
+the cross-coupled pairs and resets mirrored about the cell's axis, INP and INN as mirror images on
+met3 with their pins at the top edge, the output block (SR latch, completion, RDY lag) below,
+tap rings round the n-well and the NMOS.
+
+![The drawn bootstrap switch](bulrush_bootstrap.png)
+
+The drawn bootstrap switch (`layout/bulrush_bootstrap.tcl`, 1,097 um2): the main switch as four
+fingers at the right edge with OUT (a top plate) lifted to a met4 bar, the boot and ratio
+capacitors above the PMOS row, the poly resistors and small capacitors at the left. Pictures by
+`scripts/layout_png.py` (`make layout-png`).
 
 
 ## Statements
 
-- **Comparator noise** is an estimate, not a measured or transient-noise figure. It counts the
-  input pair's channel noise (ngspice `.noise` of one pair device at the mean bias of the
-  integration window, from the tail's turn-on to the regenerating nodes' common mode at VDD/4,
-  integrated over sinc^2(f T_int) and referred to the input through the pair's gm averaged over
-  that window in a transient) and the reset switches' kT/C on the regenerating nodes, divided by
-  the gain to them at the end of the window. It leaves out the drain nodes' reset kT/C, the
-  cross-coupled pairs' and the latch's noise during regeneration, the tail's noise and clock
-  jitter. The model bench fails when the pair's figure lies outside 0.8 to 1.5 of 4 gamma kT/(gm
-  T_int) and checks `.noise` against 4kTR on a resistor divider.
-- **Offset is untrimmed** (3.95 mV sigma over 30 samples at tt). The comparator's offset shifts every code alike; the linearity figures
-  subtract the zero-input code, and the endpoint fit and the spectrum ignore a static shift.
+- **Comparator noise** is an estimate from `.noise`, as the specification asks. It counts the
+  input pair's channel noise (ngspice `.noise` of the pair's device at the mean bias of the
+  integration window, from the tail's turn-on to the onset of regeneration read off the
+  waveform, integrated over sinc^2(f T_int) and referred to the input through the pair's gm
+  averaged over that window in a transient) and the reset switches' kT/C on XP/XN and on DP/DN,
+  each referred to the input by the gain that a charge placed on those nodes as the reset lets go
+  meets (the input that cancels it, bisected). It leaves out the latch's noise during
+  regeneration, the tail's noise and clock jitter. The model bench fails when the pair's figure
+  lies outside 0.8 to 1.5 of 4 gamma kT/(gm T_int), when the gain to XP, XN is under 1, and
+  checks `.noise` against 4kTR on a resistor divider. A second method, decisions in a transient
+  with seeded noise sources of the same sizes (`make noise-check`), agrees (section *Model
+  parameters*).
+- **Offset is untrimmed** (@OFFSET@ mV sigma over 30 samples at tt on the drawn comparator). The
+  comparator's offset shifts every code alike; the linearity figures subtract the zero-input
+  code, and the endpoint fit and the spectrum ignore a static shift.
 - **Mismatch coefficients.** The model draws each MiM unit with sigma(dC/C) = 2.8 %·um/sqrt(W·L),
   the local term of the kit's reference cap_mim_m3_1 model (SkyWater SKY130 device models), 1.35 %
   for the 2.1 um unit: the pessimistic case. The transistor mismatch samples (dc_linearity_tt,

@@ -121,5 +121,26 @@ model/noise_check.py build/noisedev/mff`):
 | worst SNDR over 20 draws | 56.34 dB | 58.84 dB |
 | second method (800 decisions) | | 540 uV, 95 % interval 488 to 605 uV |
 
-The two methods agree within 4 %. Neither counts the latch's own noise during regeneration. The
-figures on the drawn comparator are in the section below once `make noise-check` has run on it.
+The two methods agree within 4 %. Neither counts the latch's own noise during regeneration.
+
+**On the drawn comparator** (its extraction, capacitance only, as committed in b3c7773; `make
+noise-check`, 2026-12-25 02:00 to 02:33 UTC: the model bench `--out build/signoff/noise_ff_hot`
+and `noise_tt`; the target's first pass stopped at the check script's net-name test, which
+compared Magic's lower-case labels with upper-case names, and `python3 model/noise_check.py` was
+then run on those two model folders, output in build/noise_check/):
+
+| | tt | ff_hot |
+|---|---|---|
+| T_int (ns) | 0.282 | 0.221 |
+| pair, .noise (uV) | 283 | 344 |
+| gain to XP - XN (charge injection) | 2.55 | 1.65 |
+| resets, XP/XN and DP/DN (uV) | 213 | 363 |
+| the model's decision noise (uV) | 354 | 500 |
+| worst SNDR over 20 draws (dB) | 59.90 | 59.13 |
+| second method, 800 decisions (uV, 95 % interval) | 363 (327 to 408) | 527 (473 to 596) |
+| its ratio to the model's | 1.03 | 1.05 |
+
+The drawn wiring loads XP and XN (C_X 16 to 41 fF at tt), so the reset kT/C there is larger
+and the gain to them smaller (1.65 at ff_hot, still above the bound of 1); the total at ff_hot
+is 500 uV against 521 on the schematic, as the longer window lowers the pair's share. The two
+methods agree within 5 % at both corners.
