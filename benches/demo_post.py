@@ -13,7 +13,8 @@ from benchio import BenchError, main_guard, read_table  # noqa: E402
 
 XS = [-0.5, 0.0, 0.25, 0.75]       # the demo deck's x1..x4
 VREF = 1.2
-GAIN_TT = 0.05                     # the datasheet's gain error at tt, drawn cells (about +5 %)
+GAIN_TT = 0.031                    # the datasheet's gain error at tt, drawn cells (+3.1 %)
+CELLS = ("bulrush_bootstrap", "bulrush_array", "bulrush_dacsw", "bulrush_comparator")
 
 
 def main():
@@ -27,8 +28,8 @@ def main():
         if abs(row[2] - ideal_g) > 8:
             far.append(x)
     drawn = sys.argv[2:]
-    print("drawn and extracted (capacitance): %s; schematic: the rest of bulrush_bootstrap, bulrush_array, "
-          "bulrush_dacsw, bulrush_comparator" % (", ".join(drawn) if drawn else "none"))
+    print("drawn and extracted (capacitance): %s; schematic: %s"
+          % (", ".join(drawn) if drawn else "none", ", ".join(c for c in CELLS if c not in drawn) or "none"))
     if far:
         raise BenchError("a code is more than 8 LSB from its ideal with the datasheet's gain (x = %s)"
                          % ", ".join("%g" % x for x in far))
