@@ -195,7 +195,10 @@ built yet; it stands on the list ``signoff/pending`` until it is.
        least lead unchanged at 36 ns (early_reset_order, limit 5 ns). Tightening the deck costs
        1.8 times its CPU (334 s against 184 s) in its seven runs a CI run, about 17.5 CPU
        minutes. The test-mode search runs to 1/8 LSB (review G6): its thresholds moved by one
-       1/16 LSB word between the two numerics.
+       1/16 LSB word between the two numerics. On the drawn array, comparator and bootstraps
+       (record of commit b3c7773) every code and figure agreed at the three corners, power at
+       ff_hot included (its eighth code reads 592 at both numerics); the waiver stands for a
+       code that lies as near its edge.
      - ``make converge`` (design note *Convergence of the whole-converter benches*, generated
        with the run it names); rerun whenever a drawn block enters the converter benches.
    * - D3
