@@ -39,6 +39,9 @@ def main():
         "corners": run(["scripts/results_table.py", "--corners", name] + reports),
         "model": run(["scripts/model_table.py", name, os.path.join(build, "bulrush", "spec", "model")]),
     }
+    # the run's folder named as the run names it, not by this machine's path
+    prefix = os.path.abspath(build).rstrip("/")
+    blocks = {k: v.replace(prefix, "build/signoff") for k, v in blocks.items()}
     texts = {}
     for doc in DOCS:
         text = open(doc).read()
