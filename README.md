@@ -123,7 +123,7 @@ error model takes 2.8 %·um, the pessimistic one, and prints its INL yield at 0.
 Figures from `the clean-clone CI run of 054cc3b` (build/signoff/bulrush/report.json, build/signoff/bulrush_array/report.json, build/signoff/bulrush_comparator/report.json, build/signoff/bulrush_bootstrap/report.json).
 <!-- end generated -->
 
-Figures from the clean-clone CI run of commit 054cc3b (2026-12-25, 02:33 to 03:07 UTC, `CI=true .ci/run` in a fresh clone with a read-only copy of shared/ beside it): `make test` 1997 s of wall time (33.3 min) and 9853 s (164.2 min) of user CPU on 8 cores, with `make converge` running beside it for its first 17 minutes; a second clean-clone run alone is named in the closing note; `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 30 of 35, each failure on `signoff/pending`; faults 3 of 3 caught), `signoff/bulrush_array.toml`, `bulrush_comparator.toml` and `bulrush_bootstrap.toml` each SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each
+Figures from the clean-clone CI run of commit 054cc3b (2026-12-25, 02:33 to 03:07 UTC, `CI=true .ci/run` in a fresh clone with a read-only copy of shared/ beside it): `make test` 1997 s of wall time (33.3 min) and 9853 s (164.2 min) of user CPU on 8 cores, with `make converge` running beside it for its first 17 minutes; a second clean-clone run of 29063ab (the same circuits and benches; 03:10 to 03:40 UTC) alone on the machine: 1778 s of wall time (29.6 min) and 10169 s (169.5 min) of user CPU, every figure equal but one bootstrap Ron in its sixth digit; `signoff run signoff/bulrush.toml` SIGNOFF OPEN (spec 30 of 35, each failure on `signoff/pending`; faults 3 of 3 caught), `signoff/bulrush_array.toml`, `bulrush_comparator.toml` and `bulrush_bootstrap.toml` each SIGNOFF PASS. The datasheet (`doc/datasheet.md`) gives each
 row at every corner and the model's parameters from this run.
 
 Other records (each a make target, not in CI, with its note): `make mismatch20` 0.484 to 0.797 LSB over 20 samples at tt, none above 1 LSB (commit b3c7773) (note

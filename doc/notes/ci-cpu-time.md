@@ -131,3 +131,31 @@ parsing is the kit's subcircuits for four converters' worth of cells. The model 
 twice: at tt it repeats the power bench's transient, but benches share no results. Inside the bench,
 the power run is about half the CPU, five offset decks of six instances about a third, and the block
 decks (noise part excepted: not touched) are short.
+
+## With the drawn comparator and bootstraps (issue of the comparator drawn)
+
+**Cuts made before the extractions:** the test-mode search to 1/8 LSB (221 clocks a run, was
+255; 19 % of a run's CPU at tt, run cpu_tm_old against cpu_tm_new) and KLU in the linearity,
+test-mode and wake decks (13 to 25 % of a run, results equal at three corners; section above).
+No CI run measured the tree between these cuts and the extractions: the estimate from the runs
+alone is 155.7 - 9.5 - 16 = about 130 min.
+
+**Added with the extractions:** every converter, block and model bench simulates the drawn
+comparator and bootstraps (capacitance only), their own configurations run the comparator's
+offset row on its RC extraction (3 runs, about 4 min each) and the bootstrap's Ron row (3 runs,
+about 2 min each), and the comparator's layout fault (LVS only).
+
+**Measured** (clean-clone CI run of 054cc3b, 2026-12-25 02:33 to 03:07 UTC, with `make converge`
+running four simulations beside it for its first 17 minutes): `make test` 1997 s of wall time
+(33.3 min) and 9853 s (164.2 min) of user CPU: within the 180-minute ceiling after the
+extractions, over the 30-minute wall time while shared. Spans by bench (`python3
+scripts/cpu_shares.py` over its four run folders; spans include the waits of that shared
+machine, 196 min in all): linearity 53.8 min (8 runs), testmode 46.3 (8), kickback 19.3 (9), model
+15.5 (3), comparator_sysoffset 10.4 (3), the model's planted fault 10.2 (3), other faults 10.1,
+wake 7.3, bootstrap 6.2 (6, both configurations), power 5.3, the rest 12.
+
+A second clean-clone run, of 29063ab (the same circuits and benches; only signoff/pending's text
+differs), alone on the machine (2026-12-25 03:10 to 03:40 UTC): `make test` 1778 s of wall time
+(29.6 min) and 10169 s (169.5 min) of user CPU: within the 30-minute wall time and the 180-minute
+ceiling after the extractions. Its figures equal the first run's (values.csv of every
+configuration), but for boot_ron_drawn at ss_cold in its sixth digit (479.646 against 479.647).
