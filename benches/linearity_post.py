@@ -49,12 +49,16 @@ def lsq_slope(xs, codes, zero_code):
     return sum((x - mx) * (y - my) for x, y in zip(xs, rel)) / sxx
 
 
-def evaluate(rows, params):
+def judged(rows, params):
+    """The judged inputs, their codes and the zero-input code."""
     n = int(params["lin_n"])
-    check_conversions(rows, n, 13.5)
-    xs = [params["lin_x%d" % i] for i in range(1, n - 1)]
-    codes = [rows[i][2] for i in range(1, n - 1)]
-    zero = rows[n - 1][2]
+    return ([params["lin_x%d" % i] for i in range(1, n - 1)], [rows[i][2] for i in range(1, n - 1)],
+            rows[n - 1][2])
+
+
+def evaluate(rows, params):
+    check_conversions(rows, int(params["lin_n"]), 13.5)
+    xs, codes, zero = judged(rows, params)
     errs, _ = endpoint_errors(xs, codes, zero)
     slope = lsq_slope(xs, codes, zero)
     return max(abs(e) for e in errs), zero, 100.0 * (slope / 512.0 - 1.0), errs
@@ -62,10 +66,8 @@ def evaluate(rows, params):
 
 def endpoint_gain(rows, params):
     """The end-point line's gain error (%) and its two end codes (lowest and highest input)."""
-    n = int(params["lin_n"])
-    xs = [params["lin_x%d" % i] for i in range(1, n - 1)]
-    codes = [rows[i][2] for i in range(1, n - 1)]
-    _, slope = endpoint_errors(xs, codes, rows[n - 1][2])
+    xs, codes, zero = judged(rows, params)
+    _, slope = endpoint_errors(xs, codes, zero)
     lo = min(range(len(xs)), key=lambda i: xs[i])
     hi = max(range(len(xs)), key=lambda i: xs[i])
     return 100.0 * (slope / 512.0 - 1.0), codes[lo], codes[hi]

@@ -7,7 +7,8 @@
 #   make noise-check    the model bench at NOISE_CORNERS, then model/noise_check.py on each run:
 #                       the comparator's noise by decisions in a transient with seeded noise
 #                       sources, beside the model's estimate (design review G4); printed, and kept
-#                       in build/noise_check/<corner>.txt for the note *Comparator noise*
+#                       in build/noise_check/<corner>.txt for the note *Model: comparator noise from .noise at
+#                       the balanced point read meaningless values*
 RECORDS_SAVED_GOAL := $(.DEFAULT_GOAL)
 
 MISMATCH_JOBS ?= 4

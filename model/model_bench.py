@@ -344,25 +344,34 @@ def comparator_devices(netlist_text):
     # net names compared in upper case: Magic's extraction writes the labels' lower case
     devs = [[w[0]] + [x.upper() for x in w[1:5]] + w[5:] for w in lines if w[0][0].upper() == "X" and len(w) > 5]
     tail = [w for w in devs if {w[1], w[3]} == {"S", "VDD"} and w[2] not in ("INP", "INN")]
-    pairp = [w for w in devs if w[2] == "INP" and w[1] != w[3]]
-    pairn = [w for w in devs if w[2] == "INN" and w[1] != w[3]]
+    pair = pair_lines(lines)
+    pairp = [w for w in pair if w[2].upper() == "INP"]
+    pairn = [w for w in pair if w[2].upper() == "INN"]
     if not tail or not pairp or len(pairp) != len(pairn):
         raise BenchFail("bulrush_comparator: expected tail devices between S and VDD and as many devices with their"
                         " gate on INP as on INN; found %d, %d, %d" % (len(tail), len(pairp), len(pairn)))
     return [["%s.m%s" % (w[0].lower(), w[5]) for w in side] for side in (tail, pairp, pairn)]
 
 
+def pair_lines(lines):
+    """The input pair's device lines (gate on INP or INN, drain not tied to source: no dummy) of
+    bulrush_comparator's element lines; one a finger where the extraction splits the pair."""
+    return [w for w in lines if w[0][0].upper() == "X" and len(w) > 5 and w[2].upper() in ("INP", "INN")
+            and w[1].upper() != w[3].upper()]
+
+
 PROBED = ("XP", "XN", "DP", "DN")
 
 
-def probe_copy(netlist_text):
-    """bulrush_comparator as bulrush_comparator_probe, its reset nodes XP XN DP DN as ports."""
+def probe_copy(netlist_text, nets=PROBED, name="bulrush_comparator_probe"):
+    """bulrush_comparator as subcircuit `name`, its inner nets `nets` (default the reset nodes
+    XP XN DP DN) as ports after its own."""
     ports, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
-    nets = {w.upper() for words in lines for w in words[1:] if "=" not in w}
-    if not set(PROBED) <= nets or set(PROBED) & {p.upper() for p in ports}:
-        raise BenchFail("bulrush_comparator: no internal nets %s to probe" % " ".join(PROBED))
-    return "\n".join([".subckt bulrush_comparator_probe %s %s" % (" ".join(ports), " ".join(PROBED))]
-                     + [" ".join(words) for words in lines] + [".ends bulrush_comparator_probe"])
+    inner = {w.upper() for words in lines for w in words[1:] if "=" not in w}    # Magic labels in lower case
+    if not set(nets) <= inner or set(nets) & {p.upper() for p in ports}:
+        raise BenchFail("bulrush_comparator: no internal nets %s to probe" % " ".join(sorted(set(nets) - inner) or nets))
+    return "\n".join([".subckt %s %s %s" % (name, " ".join(ports), " ".join(nets))]
+                     + [" ".join(words) for words in lines] + [".ends %s" % name])
 
 
 def node_caps(runner, netlist_text):
@@ -422,8 +431,7 @@ def inject_gain(runner, netlist_text, nodes, c_pair, toff, vdd):
 def comparator_pair(netlist_text):
     """The input pair's device lines (gate on INP or INN) of bulrush_comparator."""
     _, lines = bm.subckt_lines(netlist_text, "bulrush_comparator")
-    pair = [w for w in lines if w[0][0].upper() == "X" and len(w) > 5 and w[2].upper() in ("INP", "INN")
-            and w[1].upper() != w[3].upper()]
+    pair = pair_lines(lines)
     if not pair or len(pair) % 2:
         raise BenchFail("bulrush_comparator: expected as many devices with their gate on INP as on INN, found %d" % len(pair))
     out = []
@@ -535,7 +543,7 @@ def comparator_noise(runner, netlist_text, vdd, temp_c, flo):
             "pair_hand": pair_hand, "ratio": ratio, "reset": reset, "reset_x": reset_x, "reset_d": reset_d,
             "c_x": caps["x"][0], "c_x_diff": caps["x"][1], "c_d": caps["d"][0], "c_d_diff": caps["d"][1],
             "gain_x": gains["x"], "gain_d": gains["d"], "t_int": t_int, "t_lag": t_lag_ns * 1e-9, "vs": vs, "vd": vd,
-            "tau_reg": tau_reg, "t_off": t_off, "t_on": t_on,
+            "tau_reg": tau_reg, "t_release": t_off - (t_on - t_lag_ns * 1e-9),
             "gm": gm_op, "gm_win": gm_win, "t_dec": t_dec_ns * 1e-9, "white": white, "rcheck": rchk / r_hand}
 
 
@@ -759,7 +767,7 @@ def main():
     p("cmp_tau_reg_ps", cmp["tau_reg"] * 1e12, "%.1f", "the same run, regeneration time constant, fitted where V(XP) - V(XN) "
       "is 10 to 1000 times the input")
     p("cmp_t_tail_ns", cmp["t_lag"] * 1e9, "%.3f", "the same run, CLK's 50 % rise to the tail's turn-on")
-    p("cmp_t_release_ns", (cmp["t_off"] - cmp["t_on"]) * 1e9 + cmp["t_lag"] * 1e9, "%.3f", "the same run, CLK's 50 %% "
+    p("cmp_t_release_ns", cmp["t_release"] * 1e9, "%.3f", "the same run, CLK's 50 % "
       "rise to the reset's release (CKB through 0.1 VDD), where the injection runs place their charge")
     p("cmp_t_dec_ns", cmp["t_dec"] * 1e9, "%.3f", "comparator transient %s, CLK to RDY at 0.5 mV" % at)
     p("cmp_vs_int_v", cmp["vs"], "%.3f", "comparator transient %s, tail node mean over T_int" % at)

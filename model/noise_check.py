@@ -34,6 +34,7 @@ import numpy as np  # noqa: E402
 from scipy.stats import norm  # noqa: E402
 
 import bulrush_model as bm  # noqa: E402
+import model_bench as mb  # noqa: E402
 
 SEED = 20261226
 N_CYCLES = 800               # 400 each sign
@@ -64,12 +65,11 @@ def need(fig, name):
 
 
 def probe_cell(cells_text):
-    ports, lines = bm.subckt_lines(cells_text, "bulrush_comparator")
-    nets = {w.upper() for words in lines for w in words[1:] if "=" not in w}    # Magic writes labels in lower case
-    if not set(PORTS_OUT) <= nets:
-        raise CheckFail("bulrush_comparator has no nets %s" % " ".join(sorted(set(PORTS_OUT) - nets)))
-    return "\n".join([".subckt cmp_noisy %s %s" % (" ".join(ports), " ".join(PORTS_OUT))]
-                     + [" ".join(w) for w in lines] + [".ends cmp_noisy"])
+    """The comparator with XP XN DP DN S as ports (model_bench.probe_copy)."""
+    try:
+        return mb.probe_copy(cells_text, PORTS_OUT, "cmp_noisy")
+    except mb.BenchFail as e:
+        raise CheckFail(str(e))
 
 
 def pwl_file(path, t, v):
